@@ -1,0 +1,181 @@
+* Current-steering charge pump with trimmed up current
+.subckt charge_pump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 out vdd vss
+
+* set the down current with a weak-inversion beta multiplier
+* Its current, n*UT*ln(8)/Rbias, rises with temperature, which offsets the larger
+* filter capacitors of the slow corner. Rbias alone sets the nominal (Idn = 4x, 40 uA).
+Nbias vbp vbp vdd vdd pmos_lvt l=40n nfin=2 $ mirror reference, 1/4 of the down source
+Nbm_p vbm vbp vdd vdd pmos_lvt l=40n nfin=2 $ copy of the reference
+Nbm_1 vbm vbm vss vss nmos_lvt l=20n nfin=16 $ weak inversion at 10 uA
+Nbm_8 vbp vbm bm_src vss nmos_lvt l=20n nfin=128 $ 8x the unit, ln(8) across Rbias
+Rbias bm_src vss {6k*res_scale}
+
+* start the multiplier
+Nst_sense st_b vbp vdd vdd pmos_lvt l=40n nfin=1 $ pulls st_b to vdd once current flows
+Rst st_b vss {1Meg*res_scale}
+Nst_kick vbm st_b vdd vdd pmos_lvt l=40n nfin=1 $ injects into vbm until then
+
+* decode the hold code
+Nrun_p1 run_s hold0 vdd vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
+Nrun_p2 run hold1 run_s vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
+Nrun_n1 run hold0 vss vss nmos_lvt l=20n nfin=1 $ static logic, minimum
+Nrun_n2 run hold1 vss vss nmos_lvt l=20n nfin=1 $ static logic, minimum
+Nrunb_n run_b run vss vss nmos_lvt l=20n nfin=1 $ static logic, minimum
+Nrunb_p run_b run vdd vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
+Nh0b_n hold0_b hold0 vss vss nmos_lvt l=20n nfin=1 $ static logic, minimum
+Nh0b_p hold0_b hold0 vdd vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
+Nh1b_n hold1_b hold1 vss vss nmos_lvt l=20n nfin=1 $ static logic, minimum
+Nh1b_p hold1_b hold1 vdd vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
+
+* gate the sources off while vctrl is held
+Ngdn_tn gdn run vbp vss nmos_lvt l=20n nfin=1 $ passes a DC bias only
+Ngdn_tp gdn run_b vbp vdd pmos_lvt l=20n nfin=1 $ passes a DC bias only
+Ngdn_off gdn run vdd vdd pmos_lvt l=20n nfin=1 $ parks the down source off
+Ngup_tn gup run vgn vss nmos_lvt l=20n nfin=1 $ passes a DC bias only
+Ngup_tp gup run_b vgn vdd pmos_lvt l=20n nfin=1 $ passes a DC bias only
+Ngup_off gup run_b vss vss nmos_lvt l=20n nfin=1 $ parks the up source off
+
+* down source, steered into out or the dummy node
+Ndn_src dn_src gdn vdd vdd pmos_lvt l=40n nfin=8 $ 4x the reference
+Ndn_out out dn_b dn_src vdd pmos_lvt l=20n nfin=12 $ switch, about 30 mV drop
+Ndn_dum dummy dn dn_src vdd pmos_lvt l=20n nfin=12 $ copy of the out switch
+
+* up source segments, 168 fins per Idn
+* One fin is the trim step (0.6%), so the sources run deep in weak inversion.
+Nup_base up_s7 gup vss vss nmos_rvt l=20n nfin=118 $ 0.70 x Idn
+Nup_s0 up_s0 gup vss vss nmos_rvt l=20n nfin=1 $ trim weight 1
+Nup_s1 up_s1 gup vss vss nmos_rvt l=20n nfin=2 $ trim weight 2
+Nup_s2 up_s2 gup vss vss nmos_rvt l=20n nfin=4 $ trim weight 4
+Nup_s3 up_s3 gup vss vss nmos_rvt l=20n nfin=8 $ trim weight 8
+Nup_s4 up_s4 gup vss vss nmos_rvt l=20n nfin=16 $ trim weight 16
+Nup_s5 up_s5 gup vss vss nmos_rvt l=20n nfin=32 $ trim weight 32
+Nup_s6 up_s6 gup vss vss nmos_rvt l=20n nfin=64 $ trim weight 64
+
+* trim switches, one fin per eight source fins
+Nup_w7 up_src vdd up_s7 vss nmos_lvt l=20n nfin=15 $ base segment, always on
+Nup_w0 up_src trim0 up_s0 vss nmos_lvt l=20n nfin=1 $ minimum
+Nup_w1 up_src trim1 up_s1 vss nmos_lvt l=20n nfin=1 $ minimum
+Nup_w2 up_src trim2 up_s2 vss nmos_lvt l=20n nfin=1 $ minimum
+Nup_w3 up_src trim3 up_s3 vss nmos_lvt l=20n nfin=1 $ one per eight source fins
+Nup_w4 up_src trim4 up_s4 vss nmos_lvt l=20n nfin=2 $ one per eight source fins
+Nup_w5 up_src trim5 up_s5 vss nmos_lvt l=20n nfin=4 $ one per eight source fins
+Nup_w6 up_src trim6 up_s6 vss nmos_lvt l=20n nfin=8 $ one per eight source fins
+
+* up steering
+Nup_out out up up_src vss nmos_lvt l=20n nfin=12 $ switch, about 15 mV drop at the top code
+Nup_dum dummy up_b up_src vss nmos_lvt l=20n nfin=12 $ copy of the out switch
+
+* replica branch at Idn/2
+Nrp_src rp_src vbp vdd vdd pmos_lvt l=40n nfin=4 $ half the down source
+Nrp_sw replica vss rp_src vdd pmos_lvt l=20n nfin=6 $ half the down switch
+Nrn_sw replica vdd rn_mid vss nmos_lvt l=20n nfin=6 $ half the up switch
+Nrn_w rn_mid vdd rn_src vss nmos_lvt l=20n nfin=11 $ trim switch density of the base
+Nrn_src rn_src vgn vss vss nmos_rvt l=20n nfin=84 $ 168 fins per Idn, halved
+
+* servo amplifier, forces the replica node to vctrl
+Nsv_tail sv_tail vbp vdd vdd pmos_lvt l=100n nfin=1 $ long tail, low gm for a slow loop
+Nsv_in sv_a replica sv_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
+Nsv_fb vgn out sv_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
+Nsv_ld sv_a sv_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
+Nsv_lo vgn sv_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
+Csv vgn vss {2p*cap_scale}
+
+* dummy node buffer at vctrl
+Nbf_tail bf_tail vbp vdd vdd pmos_lvt l=40n nfin=10 $ sinks the whole down current
+Nbf_in bf_a out bf_tail vdd pmos_slvt l=20n nfin=6 $ input pair, headroom at vctrl
+Nbf_fb dummy dummy bf_tail vdd pmos_slvt l=20n nfin=6 $ input pair, headroom at vctrl
+Nbf_ld bf_a bf_a vss vss nmos_lvt l=20n nfin=3 $ mirror load
+Nbf_lo dummy bf_a vss vss nmos_lvt l=20n nfin=3 $ mirror load
+Cdummy dummy vss {200f*cap_scale}
+
+* hold and clamp levels
+* Taps sit at vdd-0.334, -0.36, -0.40, -0.44 and -0.466 V at 0.7 V, about 60 uA.
+* The clamp taps are 4 mV inside the 30 mV limits to leave room for the clamp's own error.
+Rtap33 vdd tap33 {5.567k*res_scale}
+Rtap36 tap33 tap36 {0.433k*res_scale}
+Rtap40 tap36 tap40 {0.667k*res_scale}
+Rtap44 tap40 tap44 {0.667k*res_scale}
+Rtap47 tap44 tap47 {0.433k*res_scale}
+Rtap00 tap47 vss {3.9k*res_scale}
+
+* select the hold level
+Nse_fn end_level hold0 tap44 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_fp end_level hold0_b tap44 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_sn end_level hold0_b tap36 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_sp end_level hold0 tap36 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_en hold_level hold1 end_level vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_ep hold_level hold1_b end_level vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_mn hold_level hold1_b tap40 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_mp hold_level hold1 tap40 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+
+* hold switch onto vctrl
+Nhold_n out run_b hold_level vss nmos_lvt l=20n nfin=8 $ settles within 100 ns on the filter
+Nhold_p out run hold_level vdd pmos_lvt l=20n nfin=8 $ settles within 100 ns on the filter
+
+* fast-end clamp, sources current when vctrl falls below tap47
+* An NMOS pair lets the follower gate swing to vdd, so the follower can source the largest up current.
+Nbn_ref vbn vbp vdd vdd pmos_lvt l=100n nfin=1 $ bias only
+Nbn vbn vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
+Ncl_tail cl_tail vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
+Ncl_in cl_a tap47 cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
+Ncl_fb cl_gate out cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
+Ncl_ld cl_a cl_a vdd vdd pmos_lvt l=40n nfin=1 $ mirror load
+Ncl_lo cl_gate cl_a vdd vdd pmos_lvt l=40n nfin=1 $ mirror load
+Ncl_src vdd cl_gate out vss nmos_slvt l=20n nfin=8 $ follower, sources the largest up current against body effect
+
+* slow-end clamp, sinks current when vctrl rises above tap33
+Nch_tail ch_tail vbp vdd vdd pmos_lvt l=100n nfin=1 $ bias only
+Nch_in ch_a out ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
+Nch_fb ch_gate tap33 ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
+Nch_ld ch_a ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
+Nch_lo ch_gate ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
+Nch_snk out ch_gate vss vss nmos_rvt l=20n nfin=6 $ sinks the down current from a low gate, low leakage
+
+* wire load
+Cwvbp vbp vss {wire_cap}
+Cwvbm vbm vss {wire_cap}
+Cwbm_src bm_src vss {wire_cap}
+Cwst_b st_b vss {wire_cap}
+Cwrun run vss {wire_cap}
+Cwrun_s run_s vss {wire_cap}
+Cwrun_b run_b vss {wire_cap}
+Cwhold0_b hold0_b vss {wire_cap}
+Cwhold1_b hold1_b vss {wire_cap}
+Cwgdn gdn vss {wire_cap}
+Cwgup gup vss {wire_cap}
+Cwvgn vgn vss {wire_cap}
+Cwdn_src dn_src vss {wire_cap}
+Cwdummy dummy vss {wire_cap}
+Cwout out vss {wire_cap}
+Cwup_s0 up_s0 vss {wire_cap}
+Cwup_s1 up_s1 vss {wire_cap}
+Cwup_s2 up_s2 vss {wire_cap}
+Cwup_s3 up_s3 vss {wire_cap}
+Cwup_s4 up_s4 vss {wire_cap}
+Cwup_s5 up_s5 vss {wire_cap}
+Cwup_s6 up_s6 vss {wire_cap}
+Cwup_s7 up_s7 vss {wire_cap}
+Cwup_src up_src vss {wire_cap}
+Cwrp_src rp_src vss {wire_cap}
+Cwreplica replica vss {wire_cap}
+Cwrn_mid rn_mid vss {wire_cap}
+Cwrn_src rn_src vss {wire_cap}
+Cwsv_tail sv_tail vss {wire_cap}
+Cwsv_a sv_a vss {wire_cap}
+Cwbf_tail bf_tail vss {wire_cap}
+Cwbf_a bf_a vss {wire_cap}
+Cwtap31 tap33 vss {wire_cap}
+Cwtap34 tap36 vss {wire_cap}
+Cwtap38 tap40 vss {wire_cap}
+Cwtap42 tap44 vss {wire_cap}
+Cwtap45 tap47 vss {wire_cap}
+Cwend_level end_level vss {wire_cap}
+Cwhold_level hold_level vss {wire_cap}
+Cwvbn vbn vss {wire_cap}
+Cwcl_tail cl_tail vss {wire_cap}
+Cwcl_a cl_a vss {wire_cap}
+Cwcl_gate cl_gate vss {wire_cap}
+Cwch_tail ch_tail vss {wire_cap}
+Cwch_a ch_a vss {wire_cap}
+Cwch_gate ch_gate vss {wire_cap}
+.ends

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by reading and arithmetic, and reported only faults that they could show.
+A second reading of the plan added three cases (S1 to S3). The table gives each failing case, its
+severity, the fix, and the test or run that covers it. A row marked *planned* names the part that
+it waits for, which is listed in signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The detector timed the ring edge against a CMOS copy of the reference, while the injected
+       edge comes through the ring-level driver, which follows vctrl and N. At ss the static error
+       after trim stayed at 6 to 10 ps (spur −29 to −32 dBc). Mux pair mismatch was not budgeted.
+     - serious
+     - The detector races ref_p/ref_n against the mux's ring input through two identical
+       converters into an arbiter. ref_buffer's last stage copies delay_stage with stage 4's load.
+     - Circuits: sampling_detector, ref_buffer. *Planned*: injection bench over seeds at every
+       corner, N = 12 and 16, both window ends.
+   * - R2
+     - An up-only trim of ±25% could not reach the offsets that a 10% pump drift needs, so the trim
+       railed and raised error 2 at an ordinary lock point.
+     - serious
+     - A servo holds Iup/Idn within 3% across the window. The trim is 7 bits from 0.70 to 1.45.
+     - Circuit: charge_pump, with the pump bench's trim and mismatch figures. *Planned*: injection
+       bench with no sample on code 0 or 127.
+   * - R3
+     - A symmetric load gives Kvco,rel of 3 to 12 /V and varies 3 to 4 times across the window,
+       so the loop gain reached 0.7 to 3.4 and the loop could go unstable.
+     - serious
+     - The control window lies on the low-gain end. C1 and Icp are set from the measured Kvco,rel
+       so that g stays between 0.14 and 0.5.
+     - Ring bench (kvco at both window ends of every band and corner). Loop bench reads g from
+       the decay after a 20 ps phase step.
+   * - R4
+     - A lock test of ±5 ps at the PFD fails a correct loop, because the trim holds a deliberate
+       offset at the PFD.
+     - serious
+     - Lock is judged by settling: change under 0.5 ps a cycle, within 1 ps of its mean, the mean
+       within the trim's reach, vctrl steady and an exact count.
+     - Unit tests of the lock measurement (constant 8 ps offset locked, decaying error not
+       locked, one extra ring cycle not locked, garbled input fails). *Planned*: a loop run with
+       6 ps added to the fb path.
+   * - R5
+     - Waits sized for g = 0.25 leave the trim deciding on the transient at g = 0.08, which raises a
+       false error 2.
+     - serious
+     - Every wait is sized for g_min = 0.14.
+     - *Planned*: logic bench on the model at g_min.
+   * - R6
+     - The loop closed with the divider at a random phase, so the reference missed the select
+       window in most closures.
+     - serious
+     - div_en is released on a reference edge.
+     - *Planned*: logic and model bench cases closing at ±T/2 and ±0.9T.
+   * - R7
+     - Nothing bounded vctrl. At the rail the ring outran the divider, which dropped counts and held
+       vctrl at the rail.
+     - serious
+     - A clamp keeps vctrl within 30 mV of the window. The divider counts right at the clamp in
+       every band and corner, with 10% margin.
+     - Ring bench (frequency at the clamp of every band), divider bench (highest frequency counted
+       right), and the goal divider_clamp_margin of at least 1.1. *Planned*: a model case starting at
+       the clamp at ss, N = 16, band 7.
+   * - R8
+     - Counts at mid-window alone make band 0 read fast at ff for 3.0 GHz although the window's end
+       reaches it, so error 1 is false or never raised.
+     - serious
+     - A search ending on band 0 fast or band 7 slow counts once more at that end of the window.
+     - *Planned*: logic bench with band edges at 0.99 and 1.01 of the target.
+   * - R9
+     - The band plan's numbers disagreed, and a 25% spread left band 7 under 4.0 GHz at ss.
+     - serious
+     - The band plan is stated as margins (4.2 GHz at ss, 2.85 GHz at ff), with the spread from the
+       ring bench.
+     - Ring bench at tt, ss and ff. *Planned*: the crossings run.
+   * - R10
+     - A whole-loop transistor run was budgeted at 15 CPU-minutes but can take hours, and then
+       signoff fails on a time-out.
+     - serious
+     - No kit cells inside the loop. A 20 ns run is measured first, and the two-run substitute is
+       used if a corner would pass 30 minutes.
+     - The measured 20 ns run in the loop design note. The loop bench's time limit is set from it.
+   * - R11
+     - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
+     - moderate
+     - The pclk-domain loss flag resets the sequencer at once.
+     - *Planned*: logic bench with ref_clk stopped while locked.
+   * - R12
+     - An exact fb/ref count comparison reads W−1, W or W+1 at random and raises a false error 4.
+     - moderate
+     - Counts sampled on the falling edge of ref_clk, with one count of tolerance.
+     - *Planned*: logic bench with fb_clk jittered ±3 ps over 10\ :sup:`4` windows.
+   * - R13
+     - fb_clk can reach 625 MHz at ff, past a 2.0 ns constraint.
+     - moderate
+     - The flow times fb_clk at 1.4 ns.
+     - *Planned*: flow bench slack rows.
+   * - R14
+     - A 100 MHz ripple pole, a lock check shorter than two reads, 3.1% count resolution and an
+       undefined hold during the bias wait.
+     - moderate
+     - Ripple pole 150 to 250 MHz, lock check 0.2 µs, last band count over 64 cycles, hold high
+       from reset.
+     - Loop filter values (pole given in the loop design note). *Planned*: model lock time and the
+       logic reset test.
+   * - S1
+     - With no PFD reset, closing the loop leaves UP set by the lone reference edge that restarts
+       the divider. vctrl runs to the fast clamp, fb gains a whole reference cycle, and the count
+       mismatch restarts the band search for ever.
+     - serious
+     - The PFD has a reset input (rst), held with hold until just after the reference edge that
+       restarts the divider.
+     - Circuit: pfd with rst, checked in the pump bench. *Planned*: the sequencer's release of
+       rst in the logic bench and the model's closure case.
+   * - S2
+     - The logic could not hold vctrl at a window end, so the end-of-window count of R8 read at
+       mid-window and a good fast part reported error 1 at N = 12.
+     - serious
+     - hold becomes a two-bit code (run, middle, slow end, fast end) in the pump, the logic and the
+       model.
+     - Circuit: charge_pump with hold1..hold0, levels printed by the pump bench. *Planned*: the
+       logic and model benches.
+   * - S3
+     - The supply-jitter row could pass on static pushing while a 20 MHz ripple, only partly
+       corrected by the replica amplifier, exceeds the limit.
+     - serious
+     - The ring bench applies a 10 mV, 20 MHz ripple with the replica active. The model takes the
+       larger of that and the static pushing.
+     - Ring bench figure pushing_ripple_pct. *Planned*: the model bench's use of it.

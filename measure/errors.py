@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasurementError(ValueError):
+    """An input that cannot give a figure."""

@@ -1,0 +1,89 @@
+# cistern-edge design
+
+cistern-edge is a multiplying DLL. A four-stage differential ring with symmetric loads runs at N
+times the 250 MHz reference, and once every N ring cycles its first stage, a mux, takes the
+reference edge in place of its own. The ring's phase error is cleared at each reference edge, so
+the loop only trims the ring's frequency until N ring periods fill one reference period. A
+tri-state PFD compares the reference with the ring edge that the reference replaces, and a
+current-steering pump and a passive filter move vctrl, the gate voltage of the ring's loads.
+
+The static error of the injected edge is removed where it is made. A detector at the mux races the
+reference pair's input against the ring pair's input through two identical converters into an
+arbiter, and the logic moves the pump's up-current trim until the decision dithers. The trim sets
+how far the PFD sits from zero in lock, and so where the injected edge lands against the ring's own.
+
+Every figure in this file names its run and says whether it comes from the schematic or the model.
+Nothing here comes from an extracted layout, because no block is drawn yet.
+
+## Blocks
+
+Each block is one subcircuit under circuits/, of ASAP7 FinFETs, ideal resistors and capacitors
+(written with res_scale and cap_scale) and a {wire_cap} load on every net it drives.
+scripts/check_netlists.py holds them to these rules and to the port order below.
+circuits/mdll_core.sp connects them.
+
+| Block | Ports | Devices | Function |
+|---|---|---|---|
+| ref_buffer | ref_in ref_p ref_n ref_pfd vctrl vbn band0 band1 band2 vdd vss | 59 and a converter | CMOS reference to ring levels through a copy of delay_stage. ref_pfd comes through a converter and a copy of the divider's fb gates. |
+| mux_stage | in_p in_n ref_p ref_n sel sel_b out_p out_n vctrl vbn band0 band1 band2 vdd vss | 41 | First ring stage. Two equal pairs share the loads, and sel steers the tail to the reference pair. |
+| delay_stage | in_p in_n out_p out_n vctrl vbn band0 band1 band2 vdd vss | 38 | Symmetric-load stage, used three times. The band bits switch binary load and tail segments. |
+| replica_bias | vctrl vbn band0 band1 band2 en vdd vss | 37 | One-third-scale half stage and an amplifier that sets vbn so the low level equals vctrl, with start-up. |
+| ring_to_cmos | in_p in_n out vdd vss | 22 | Two mirror amplifiers with swapped inputs, restoring inverters and a weak latch. No bias. |
+| divider | clk nsel0 nsel1 en tc fb vdd vss | 153 | Johnson counter of TSPC flip-flops whose entry stage sets N = 16, 14 or 12. fb is the replaced clk edge gated by tc. |
+| select_logic | tc ph_a ph_b inj_en sel sel_b det_win vdd vss | 28 | Latches tc and inj_en between windows and gates the stage-1 phases into sel, sel_b and det_win. |
+| pfd | ref fb rst up up_b dn dn_b vdd vss | 74 | Tri-state PFD with NAND reset, a reset delay of 45 to 79 ps over corners, and a reset input. |
+| charge_pump | up up_b dn dn_b trim0..trim6 hold0 hold1 out vdd vss | 82 | Current steering with a dummy-node buffer, 7-bit up-current trim, servo, hold ladder and clamps. |
+| loop_filter | in out vdd vss | 0 | C1 = 2.2 pF to vdd, then 2 kΩ and 0.4 pF to vdd (ripple pole 199 MHz at tt). |
+| sampling_detector | ref_p ref_n ring_p ring_n det_win early vdd vss | 43 and two converters | Two converters race into a NAND arbiter with a metastability filter. A flip-flop holds the decision. |
+| output_buffer | in_p in_n clk_out vdd vss | 4 and a converter | Converter and two inverters into the 20 fF clock-tree load. |
+
+Both select phases come from stage 1 (ph_a from s1n/s1p, ph_b from s1p/s1n), whose CMOS copy is
+high from about T/4 before to T/4 after the replaced edge at the mux input.
+
+| Control | Meaning |
+|---|---|
+| band2..band0 | Ring band, 0 slowest. |
+| trim6..trim0 | Up current = down current × (0.70 + 0.75 × code / 127). |
+| nsel1 nsel0 | 00: N = 12. 01: N = 14. 10 and 11: N = 16. |
+| hold1 hold0 | 00: the pump drives vctrl. 01: vctrl held at mid-window. 10: held at the slow end. 11: held at the fast end. |
+| pfd_rst | High holds both PFD flip-flops reset. |
+| div_en, inj_en, bias_en | Divider run, injection enable, bias enable. |
+
+## Changes from the plan
+
+- **Control window.** The window is vctrl = vdd − 0.44 V (fast end) to vdd − 0.36 V (slow end),
+  20 mV lower than planned. On the planned window Kvco,rel varied 1.6 times at ff, at the budget's
+  limit. The pump's hold taps and clamps moved with it (clamps at vdd − 0.466 V and vdd − 0.334 V).
+- **PFD reference path.** The plan gave the PFD a CMOS copy of the reference. That copy reaches the
+  PFD about 100 ps before the injected edge reaches the mux, measured against fb, which is four
+  times the trim's reach. ref_pfd now passes through a converter and a copy of the divider's fb
+  gates, so the PFD compares two edges that took equal paths. The remaining design offset was
+  −4.2 ps in the loop bench's first run at tt, N = 16 (schematic).
+- **PFD reset input.** pfd_rst holds the PFD reset until the reference edge that restarts the
+  divider has passed, so a lone reference edge cannot leave UP set when the loop closes.
+- **Two-bit hold.** hold selects run, mid-window, slow end or fast end, so the band search's last
+  count can be made at either end of the window.
+- **Divider.** A Johnson counter of nine TSPC flip-flops replaces a binary counter. Its timing path
+  has no logic, and it counted right to 8.5 GHz at tt (divider bench).
+- **Band switching.** Band segments are switched at their load sources and tails rather than at
+  their gates, so no switch sits between a diode load's gate and drain.
+- **Passive spread.** R and C move together by 20% at the corners, so the ripple pole moves from
+  199 MHz at tt to 138 MHz at ss and 311 MHz at ff, outside the plan's 150 to 250 MHz. At 138 MHz
+  the lag at 10 MHz is 4.1°.
+- **Hold levels follow vdd.** The hold and clamp ladder divides vdd, so at ss and ff its taps sit
+  up to 19 mV from the vdd-referred window. A tracking reference was not built.
+
+## Loop gain
+
+The loop gain per reference cycle is g = Kvco,rel · Icp / (C1 · fref). The ring bench gives
+Kvco,rel between 2.98 /V (band 7, fast end) and 4.90 /V (band 0, slow end) at tt on the schematic.
+The pump bench gives a down current of 39.7 µA at tt. With C1 = 2.2 pF,
+Icp / (C1 · fref) = 0.0722 V, so g runs from 0.215 to 0.354 at tt for the down current. The up
+current is 0.70 to 1.45 times the down current, and the gain for an early reference scales with it.
+The loop bench reads g from the decay of the PFD error after a 20 ps reference step.
+
+## Run time of the whole loop
+
+A 20 ns run of the whole core at tt (N = 16, band 4, 1 ps maximum step) took 20077 time points,
+62227 Newton iterations and 384 s of CPU time in ngspice 45 on one thread, while other runs shared
+the machine. That is about 19 s of CPU a nanosecond, for about 800 transistors.

@@ -70,6 +70,7 @@ class Setup:
     band: int
     vctrl: float
     trim: int = 64
+    pump_start: tuple = ()
     first_reference_ns: float = 0.0
     step_cycle: int = SETTLE_CYCLES
     cycles: int = SETTLE_CYCLES + STEP_CYCLES
@@ -155,8 +156,29 @@ SAVED = ["xcore.ref_pfd", "xcore.fb", "xcore.clk", "xcore.vctrl", "xcore.ref_p",
          "xcore.up", "xcore.dn", "clk_out", "i(vsupply)"]
 
 
+def pump_operating_point(corner, setup):
+    """Node voltages of the pump at rest with its output at the preset vctrl.
+
+    The pump's servo takes about 0.3 us to come up from zero, far longer than a loop run, and
+    the whole core has no operating point that ngspice finds, so the loop run starts the pump
+    from this one.
+    """
+    name = f"pump_op_n{setup.ratio}"
+    lines = ["Vsupply vdd 0 {vdd}", "Vup up 0 0", "Vup_b up_b 0 {vdd}", "Vdn dn 0 0", "Vdn_b dn_b 0 {vdd}",
+             "Vhold0 hold0 0 0", "Vhold1 hold1 0 0", f"Vout pump_out 0 {setup.vctrl:.5f}"]
+    lines += [f"Vtrim{bit} trim{bit} 0 {{{(setup.trim >> bit) & 1}*vdd}}" for bit in range(7)]
+    lines += ["Xpump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 pump_out vdd 0 charge_pump",
+              ".control", "set num_threads=1", "op", "print all", ".endc"]
+    log = simulate(corner, name, "\n".join(lines))
+    found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xpump\.[\w.]+)\s*=\s*(\S+)", log)}
+    if len(found) < 10:
+        raise SimulationError(f"{name}: the operating point printed only {len(found)} pump nodes")
+    return found
+
+
 def loop_deck(corner, setup, stop_ns, reference_ns, wave):
     """The whole core with its bench around it."""
+    pump = " ".join(f"v(xcore.{node})={value:.6f}" for node, value in setup.pump_start)
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in SAVED)
     lines = [f".include \"{ROOT / 'circuits' / 'mdll_core.sp'}\"", "Vsupply vdd 0 {vdd}"]
     lines += reference_source(reference_ns) + driver("drvref", "ref_src", "ref_in")
@@ -167,6 +189,7 @@ def loop_deck(corner, setup, stop_ns, reference_ns, wave):
               # Start from the preset voltages, not an operating point, which the ring and the servos leave undefined.
               f".ic v(vdd)={corner.vdd:.4f} v(xcore.vctrl)={setup.vctrl:.5f} v(xcore.pump_out)={setup.vctrl:.5f} "
               f"v(xcore.s1p)={corner.vdd:.4f}",
+              f".ic {pump}",
               ".options method=trap",
               ".control", "set num_threads=1", "set numdgt=12", f"save {vectors}",
               f"tran 0.5p {stop_ns:.4f}n 0 {MAX_STEP_PS}p uic",
@@ -212,6 +235,7 @@ def preset_phase(corner, setup):
     wave = corner.folder / f"{name}.txt"
     vdd = corner.vdd
     probe = RELEASE_NS + 1e9 / FREF + 0.25
+    setup = replace(setup, pump_start=tuple(pump_operating_point(corner, setup).items()))
 
     # place the probe edge after the first fb edge, once more if the guess was early
     for _ in range(2):
@@ -234,10 +258,12 @@ def preset_phase(corner, setup):
     reset_ps = widths[0] * 1e12
     path_ps = ((reference_pair - reference) - (ring_pair - fb)) * 1e12
     code = code_for_error(-path_ps, reset_ps)
+    pump = replace(setup, trim=code)
+    pump = tuple(pump_operating_point(corner, pump).items())
 
     # put the first reference edge START_ERROR_PS after the first fb edge
     first = fb * 1e9 + START_ERROR_PS * 1e-3 - (reference * 1e9 - probe)
-    return replace(setup, first_reference_ns=first, trim=code), reset_ps, path_ps
+    return replace(setup, first_reference_ns=first, trim=code, pump_start=pump), reset_ps, path_ps
 
 
 def run_loop(corner, setup, name):

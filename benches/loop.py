@@ -36,8 +36,8 @@ WINDOW_BELOW_VDD = (0.44, 0.36)
 # Pump trim law: up current = down current * (TRIM_LOW + code * (TRIM_HIGH - TRIM_LOW) / TRIM_CODES)
 TRIM_LOW, TRIM_HIGH, TRIM_CODES = 0.70, 1.45, 127
 
-SETTLE_CYCLES = 20
-STEP_CYCLES = 5
+SETTLE_CYCLES = 15
+STEP_CYCLES = 4
 STEP_PS = 20.0
 START_ERROR_PS = 10.0
 RELEASE_NS = 1.0
@@ -386,29 +386,40 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(RATIOS)) as pool:
         runs = dict(zip(RATIOS, pool.map(lambda ratio: settle(corner, settings[ratio]), RATIOS)))
 
+    # judge each ratio; a run whose edges cannot be paired did not hold lock
     locked = 0
     for ratio, (setup, reset_ps, path_ps, data, log) in runs.items():
-        verdict, gain, mux_error, _ = analyse(corner, setup, data, reset_ps)
-        print(verdict.report(f"n{ratio}_"))
         print(f"n{ratio}_trim_code = {setup.trim}")
         print(f"n{ratio}_reset_ps = {reset_ps:.2f}")
         print(f"n{ratio}_path_ps = {path_ps:.3f}")
-        print(f"n{ratio}_loop_gain = {gain:.4f}")
-        print(f"n{ratio}_mux_error_ps = {mux_error:.3f}")
         cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
         if cpu:
             print(f"n{ratio}_analysis_s = {float(cpu[1]):.1f}")
+        try:
+            verdict, gain, mux_error, _ = analyse(corner, setup, data, reset_ps)
+        except MeasurementError as error:
+            print(f"loop: N = {ratio} did not hold lock: {error}")
+            continue
+        print(verdict.report(f"n{ratio}_"))
+        print(f"n{ratio}_loop_gain = {gain:.4f}")
+        print(f"n{ratio}_mux_error_ps = {mux_error:.3f}")
         locked += verdict.locked
 
-    # spur and power of the N = 16 run, over its last locked cycles before the step
+    # power of the N = 16 run over the reference cycles before the step, from the source's own edges
     setup, _, _, data, _ = runs[16]
-    references = rising(data, "xcore.ref_pfd", corner.vdd)
-    start, stop = references[setup.step_cycle - SPUR_CYCLES], references[setup.step_cycle]
-    edges = rising(data, "clk_out", corner.vdd)
-    spur = reference_spur(edges[(edges > start) & (edges <= stop)], FREF)
-    print(f"spur_dbc = {spur.spur_dbc:.2f}")
+    edges_ns = reference_edges(setup, setup.cycles + 1)
+    start, stop = edges_ns[setup.step_cycle - SPUR_CYCLES] * 1e-9, edges_ns[setup.step_cycle] * 1e-9
     print(f"power_mw = {power_mw(data, corner.vdd, start, stop):.3f}")
     print(f"locked_n = {locked}")
+
+    # spur of the same cycles, which needs the output locked to a multiple of the reference
+    edges = rising(data, "clk_out", corner.vdd)
+    try:
+        spur = reference_spur(edges[(edges > start) & (edges <= stop)], FREF)
+    except MeasurementError as error:
+        print(f"loop: no spur, as the N = 16 output is not locked: {error}")
+    else:
+        print(f"spur_dbc = {spur.spur_dbc:.2f}")
 
 
 if __name__ == "__main__":

@@ -88,7 +88,9 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - No kit cells inside the loop. A 20 ns run is measured first, and the two-run substitute is
        used if a corner would pass 30 minutes.
-     - The measured 20 ns run in the loop design note. The loop bench's time limit is set from it.
+     - The 20 ns run recorded in the design notes (384 s of CPU at tt). The loop bench's time limit
+       of 60 minutes is set from it. The whole transistor loop is run at every corner, three ratios
+       side by side, because a corner's runs stay under 30 minutes of wall time on their own cores.
    * - R11
      - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
      - moderate
@@ -119,8 +121,9 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - The PFD has a reset input (rst), held with hold until just after the reference edge that
        restarts the divider.
-     - Circuit: pfd with rst, checked in the pump bench. *Planned*: the sequencer's release of
-       rst in the logic bench and the model's closure case.
+     - Circuit: pfd with rst. The loop bench holds rst until just after the reference edge that
+       releases the divider. *Planned*: the sequencer's release of rst in the logic bench and the
+       model's closure case.
    * - S2
      - The logic could not hold vctrl at a window end, so the end-of-window count of R8 read at
        mid-window and a good fast part reported error 1 at N = 12.
@@ -135,4 +138,5 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - The ring bench applies a 10 mV, 20 MHz ripple with the replica active. The model takes the
        larger of that and the static pushing.
-     - Ring bench figure pushing_ripple_pct. *Planned*: the model bench's use of it.
+     - Ripple bench, row pushing_ripple (at most 0.15 %/%). *Planned*: the model bench's use of
+       the larger of the two figures.

@@ -75,11 +75,21 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
 
 ## Loop gain
 
-The loop gain per reference cycle is g = Kvco,rel · Icp / (C1 · fref). The ring bench gives
-Kvco,rel between 2.98 /V (band 7, fast end) and 4.90 /V (band 0, slow end) at tt on the schematic.
-The pump bench gives a down current of 39.7 µA at tt. With C1 = 2.2 pF,
-Icp / (C1 · fref) = 0.0722 V, so g runs from 0.215 to 0.354 at tt for the down current. The up
-current is 0.70 to 1.45 times the down current, and the gain for an early reference scales with it.
+The loop gain per reference cycle is g = Kvco,rel · Icp / (C1 · fref). The table takes Kvco,rel
+from the ring bench over every band and both window ends, and the down current from the pump bench,
+both on the schematic at each corner, with C1 = 2.2 pF scaled by cap_scale.
+
+| Corner | Kvco,rel (1/V) | Down current (µA) | C1 (pF) | g |
+|---|---|---|---|---|
+| tt | 2.98 to 4.90 | 39.7 | 2.2 | 0.215 to 0.354 |
+| ss | 2.53 to 3.71 | 38.7 | 2.64 | 0.148 to 0.217 |
+| ff | 3.17 to 5.41 | 47.2 | 1.76 | 0.340 to 0.581 |
+
+The up current is 0.70 to 1.45 times the down current, and the gain for an early reference scales
+with it. At ff the slow end of band 0 exceeds the plan's upper bound of 0.5. A fixed Icp/C1 cannot
+hold both bounds, because the spread from ss to ff is 3.9 times against the 3.6 times that the
+bounds allow. The loop stays stable (a sampled first-order loop is stable below g = 2), and the
+waits of the logic are sized for g_min = 0.14, which holds. The miss is listed in signoff/pending.
 The loop bench reads g from the decay of the PFD error after a 20 ps reference step.
 
 ## Run time of the whole loop

@@ -38,8 +38,10 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - The control window lies on the low-gain end. C1 and Icp are set from the measured Kvco,rel
        so that g stays between 0.14 and 0.5.
-     - Ring bench (kvco at both window ends of every band and corner). Loop bench reads g from
-       the decay after a 20 ps phase step.
+     - Ring bench (kvco at both window ends of every band and corner) and the loop-gain table of
+       the design notes. g stays within 0.14 to 0.5 at tt and ss but reaches 0.58 at ff, which is
+       listed in signoff/pending. The loop bench's step response alternates in sign, so reading g
+       from it needs the injected loop's own form (*planned* with the model).
    * - R4
      - A lock test of ±5 ps at the PFD fails a correct loop, because the trim holds a deliberate
        offset at the PFD.
@@ -88,9 +90,9 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - No kit cells inside the loop. A 20 ns run is measured first, and the two-run substitute is
        used if a corner would pass 30 minutes.
-     - The 20 ns run recorded in the design notes (384 s of CPU at tt). The loop bench's time limit
-       of 60 minutes is set from it. The whole transistor loop is run at every corner, three ratios
-       side by side, because a corner's runs stay under 30 minutes of wall time on their own cores.
+     - The 20 ns run recorded in the design notes (384 s of CPU at tt). A loop run of 19 cycles
+       took about 2500 s of CPU in the second full sign-off run, so a corner passes 30 minutes and
+       the two-run substitute is needed. *Planned*: the substitute, listed in signoff/pending.
    * - R11
      - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
      - moderate

@@ -23,7 +23,7 @@ from measure.lock import cycle_inputs  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 TT = {"name": "tt", "vdd": 0.7, "model": "7nm_TT.pm", "temp": 25}
-SWEEP_BELOW_VDD = (0.30, 0.34, 0.38, 0.42, 0.45)
+SWEEP_BELOW_VDD = (0.33, 0.36, 0.40, 0.44, 0.47)
 
 
 def typical_corner():
@@ -70,7 +70,7 @@ def lock_transient():
     if not runs:
         raise SystemExit("plots: no loop_n16.txt from a loop bench run at tt; run make loop CORNER=tt first")
     print(f"plots: lock transient from {runs[-1].relative_to(ROOT)}")
-    data = read_wrdata(runs[-1], bench.SAVED + ["i(vsupply)"])
+    data = read_wrdata(runs[-1], bench.SAVED)
     vdd = TT["vdd"]
     references = bench.rising(data, "xcore.ref_pfd", vdd)
     fb = bench.rising(data, "xcore.fb", vdd)
@@ -80,7 +80,7 @@ def lock_transient():
     times = references[:-1] * 1e9
     top.plot(times, inputs.errors_ps, marker=".")
     top.set_ylabel("PFD error (ps)")
-    top.set_title("Lock at N = 16, tt, transistors (20 ps phase step)")
+    top.set_title("Loop at N = 16, tt, transistors: settling, then a 20 ps step")
     bottom.plot(data.time * 1e9, data["xcore.vctrl"] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")

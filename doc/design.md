@@ -73,6 +73,36 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
 - **Hold levels follow vdd.** The hold and clamp ladder divides vdd, so at ss and ff its taps sit
   up to 19 mV from the vdd-referred window. A tracking reference was not built.
 
+## Block bench figures
+
+All figures below are from the schematic. The ring, ripple and divider benches are run by
+`signoff run` at every corner, and the README's table gives their rows. The pump and detector
+benches carry no row yet, so signoff does not run them, and their figures come from their own runs
+(`make pump CORNER=tt`, `make detector CORNER=tt`, and the same decks with the ss and ff corner
+headers before the control window moved).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Lowest frequency, band 0 slow end (GHz) | 2.570 | 2.303 | 2.810 | ring bench, first full sign-off run |
+| Highest frequency, band 7 fast end (GHz) | 5.283 | 4.546 | 5.802 | ring bench, first full sign-off run |
+| Least band overlap (%) | 27.0 | 18.7 | 31.1 | ring bench, first full sign-off run |
+| Fastest band at the fast clamp (GHz) | 5.744 | 4.894 | 6.338 | ring bench, first full sign-off run |
+| Pushing under 10 mV at 20 MHz (%/%) | 0.027 | | | ripple bench, make ripple CORNER=tt |
+| Ring and replica power, band 7 mid-window (mW) | 0.60 | | | ripple bench, make ripple CORNER=tt |
+| Highest divider input counted right (GHz) | 8.5 | | | divider bench, make divider CORNER=tt (top step of the sweep) |
+| Pump down current (µA) | 39.9 | 38.7 | 47.2 | pump bench |
+| Up/down ratio at codes 0, 64, 127 | 0.705, 1.080, 1.446 | 0.707, 1.081, 1.444 | 0.704, 1.079, 1.445 | pump bench |
+| Up/down drift over the window at code 64 (%) | 0.02 | 0.70 | 0.04 | pump bench (ss and ff on the earlier window) |
+| PFD reset delay (ps) | 57.5 | 79.1 | 45.0 | pump bench |
+| Held vctrl at mid, slow end, fast end (V below vdd) | 0.400, 0.360, 0.440 | | | pump bench |
+| Clamps, fast and slow (V below vdd) | 0.468, 0.329 | | | pump bench |
+| Detector offset (ps) | −0.005 | −0.015 | −0.005 | detector bench |
+| Output buffer duty cycle (%) and rise time (ps), 20 fF | 50.5, 9.8 | 50.8, 14.3 | 50.5, 7.6 | detector bench |
+
+The detector's mismatch was estimated outside CI by a run of 20 fixed seeds at tt, with every
+device's threshold offset drawn from 15 mV/√nfin through delvtrand: 3σ is 3.5 ps, almost all from
+the converters' first amplifiers. The injection bench, not built yet, is where this becomes a row.
+
 ## Loop gain
 
 The loop gain per reference cycle is g = Kvco,rel · Icp / (C1 · fref). The table takes Kvco,rel
@@ -92,8 +122,33 @@ bounds allow. The loop stays stable (a sampled first-order loop is stable below 
 waits of the logic are sized for g_min = 0.14, which holds. The miss is listed in signoff/pending.
 The loop bench reads g from the decay of the PFD error after a 20 ps reference step.
 
+## Whole loop
+
+The loop bench finds each ratio's band and vctrl from its own ring runs at the window ends, then a
+short run up to the first fb edge gives the PFD's reset delay and the path offset between the PFD
+and the mux, from which it sets the trim code. The main run releases the divider and the PFD reset
+just after a reference edge and places the next reference edge 10 ps after the first fb edge.
+
+In the second full sign-off run (schematic, 15 settling cycles) no ratio met the lock criterion at
+any corner, so lock_typical, lock_corners and the spur are listed in signoff/pending. At tt the
+loop settles the right way with a gain of about 0.22 a cycle, but it starts about 70 ps out,
+because charging the ring from zero kicks vctrl up by about 8 mV (doc/lock_n16.png). The trim codes
+that the bench chose were 65 and 66 at tt, from path offsets of −4.4 to −4.9 ps. Power at 4 GHz,
+tt, is 1.09 mW with the output buffer. The response to the 20 ps step alternates in sign
+(+25, −11, +5 ps at tt, N = 16), so the plan's reading of g as 1 − e[n+1]/e[n] gives 1.2 to 1.4 and
+does not describe it. The model comparison, not built yet, needs the injected loop's own form.
+
 ## Run time of the whole loop
 
 A 20 ns run of the whole core at tt (N = 16, band 4, 1 ps maximum step) took 20077 time points,
 62227 Newton iterations and 384 s of CPU time in ngspice 45 on one thread, while other runs shared
 the machine. That is about 19 s of CPU a nanosecond, for about 800 transistors.
+
+The loop bench first ran 25 reference cycles a ratio (100 ns). In a full sign-off run on 8 cores,
+with the three corners' nine loop runs and the other benches side by side, each loop run had used
+31 minutes of CPU and had not finished when the bench's 60-minute limit stopped it. The runs now
+last 19 reference cycles (15 to settle, 4 after the step), about 25 minutes of CPU each, and the
+bench's limit is 85 minutes. On three free cores a corner takes about 30 minutes of wall time, at
+the plan's limit for a whole-transistor corner, and more when the corners share the machine. The
+plan's two-run substitute (a settling run with a behavioural ring and divider, and ten cycles on
+transistors alone) is not built yet and is listed in signoff/pending.

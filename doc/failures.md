@@ -82,6 +82,41 @@ signoff/pending or below under attempts.
   Converters scaled 12 times in their first stage reach 0.69 ps 3σ over 8 seeds but draw 0.39 mW
   each. This is listed with the injection bench in signoff/pending.
 
+## Loop bench
+
+- **Loop drove vctrl the wrong way from a cold start.** Started with `uic`, the pump's servo takes
+  about 0.3 µs to come up, so its currents were wrong for the whole 100 ns run and vctrl rose by
+  1.5 mV a cycle while the PFD called for the opposite. The bench now finds the pump's operating
+  point alone at the preset vctrl and starts the pump's nodes from it.
+- **Loop bench timed out.** Nine runs of 100 ns shared 8 cores in a full sign-off run, and none had
+  finished after the bench's 60 minutes (31 CPU minutes each). The runs were cut to 19 reference
+  cycles and the limit raised to 85 minutes.
+
 ## Attempts at missed limits
 
-None of the specification's limits has been attempted three times yet.
+Each attempt names its run. All are whole-transistor loop runs on the schematic, in the loop bench
+of the second full sign-off run (15 settling cycles and a 20 ps step after them).
+
+### lock_typical and lock_corners, attempt 1
+
+- **Figure.** locked_n = 0 at tt, ss and ff. At tt, N = 16, the PFD error went −70, −56, −24, −15,
+  … −1.7, −0.5, +0.5, +1.3, +1.8 ps over the first 15 cycles: the loop settles with g of about 0.22,
+  but its largest step in the last ten cycles was 5.3 ps against 0.5 ps. At ss the largest step was
+  1.8 to 1.9 ps. At ff, N = 12 lost the reference (a mean error of 1.4 ns) and N = 14 and 16 were
+  still 28 and 72 ps out.
+- **Cause.** The run starts from preset voltages without an operating point. As the ring's outputs
+  and vbn charge from zero, the load devices' gate capacitance kicks vctrl by about 8 mV (0.2979 V
+  preset, 0.3060 V at the first reference edge at tt), a frequency error of about 3%, so the loop
+  starts 70 ps out instead of the intended 10 ps, and 15 cycles are too few to settle from there.
+- **Next.** Take the kick from the phase-preset run and start vctrl that much lower, start the ring
+  nodes near their running levels, and settle for about 25 cycles. At about 2500 s of CPU for 19
+  cycles a run, a corner then passes 30 minutes, so the plan's two-run substitute is the route for
+  the corners.
+
+### spur, attempt 1
+
+- **Figure.** −26.7 dBc at tt, −27.3 dBc at ss and −21.4 dBc at ff, against at most −35 dBc.
+- **Cause.** It was read over the last eight cycles before the step of N = 16 runs that had not
+  settled, so the clock's period still moved from cycle to cycle. The static error at the mux in
+  those cycles was −9.8 ps at tt.
+- **Next.** Read it again from a settled run, with the trim code from the bench's own search.

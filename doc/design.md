@@ -147,8 +147,9 @@ the machine. That is about 19 s of CPU a nanosecond, for about 800 transistors.
 The loop bench first ran 25 reference cycles a ratio (100 ns). In a full sign-off run on 8 cores,
 with the three corners' nine loop runs and the other benches side by side, each loop run had used
 31 minutes of CPU and had not finished when the bench's 60-minute limit stopped it. The runs now
-last 19 reference cycles (15 to settle, 4 after the step), about 25 minutes of CPU each, and the
-bench's limit is 85 minutes. On three free cores a corner takes about 30 minutes of wall time, at
-the plan's limit for a whole-transistor corner, and more when the corners share the machine. The
+last 19 reference cycles (15 to settle, 4 after the step), and the bench's limit is 85 minutes. In
+the second full sign-off run each such run took 2365 to 2555 s of CPU (about 41 minutes), so a
+corner passes the plan's 30 minutes for a whole-transistor corner even on free cores, and the whole
+sign-off run took 57 minutes. The
 plan's two-run substitute (a settling run with a behavioural ring and divider, and ten cycles on
 transistors alone) is not built yet and is listed in signoff/pending.

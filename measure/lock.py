@@ -11,6 +11,7 @@ WINDOW_CYCLES = 10
 ERROR_STEP_LIMIT_PS = 0.5
 ERROR_SPREAD_LIMIT_PS = 1.0
 VCTRL_STEP_LIMIT_MV = 1.0
+VCTRL_LEAD_S = 0.5e-9
 
 
 class LockError(MeasurementError):
@@ -121,24 +122,36 @@ class CycleInputs:
     ring_cycles: np.ndarray
 
 
-def cycle_inputs(reference_edges, fb_edges, ring_edges, time, vctrl, count_offset=0.0):
+def cycle_inputs(reference_edges, fb_edges, ring_edges, time, vctrl, count_offset=0.0, vctrl_lead_s=VCTRL_LEAD_S):
     """Per reference cycle inputs of judge_lock, from edge times in seconds and the vctrl waveform.
 
     Each reference edge but the last gives one cycle: its error against the
-    nearest fb edge, vctrl at the reference edge, and the ring edges from this
-    reference edge to the next. Shift the counting window by `count_offset`
-    (s) when ring edges land close to the reference edges.
+    nearest fb edge, vctrl `vctrl_lead_s` before the reference edge, and the
+    ring edges from this reference edge to the next. Shift the counting window
+    by `count_offset` (s) when ring edges land close to the reference edges.
     """
     reference_edges = checked_edges(reference_edges, least=2)
     fb_edges = checked_edges(fb_edges, least=1)
     ring_edges = checked_edges(ring_edges, least=1)
-    time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
+    time = _series("time", time)
+    vctrl = _series("vctrl", vctrl)
+    if time.shape != vctrl.shape or time.size < 2:
         raise LockError(f"time {time.shape} and vctrl {vctrl.shape} must be 1-D arrays of one length")
+    if not (np.diff(time) > 0).all():
+        raise LockError("time does not increase strictly, so vctrl cannot be sampled")
     starts = reference_edges[:-1]
-    if starts[0] < time[0] or starts[-1] > time[-1]:
-        raise LockError("reference edges fall outside the vctrl waveform")
+    shortest = float(np.min(np.diff(reference_edges)))
+    try:
+        lead = float(vctrl_lead_s)
+    except (TypeError, ValueError):
+        raise LockError(f"vctrl_lead_s must be a time in seconds, got {vctrl_lead_s!r}") from None
+    if not (np.isfinite(lead) and 0 <= lead < shortest):
+        raise LockError(
+            f"vctrl_lead_s must lie from 0 to under a reference period ({shortest:.4g} s), got {vctrl_lead_s!r}"
+        )
+    sample_times = starts - lead
+    if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
+        raise LockError("vctrl sample times fall outside the vctrl waveform")
 
     # pair each reference edge with the nearest fb edge
     index = np.searchsorted(fb_edges, starts)
@@ -147,8 +160,8 @@ def cycle_inputs(reference_edges, fb_edges, ring_edges, time, vctrl, count_offse
     nearest = np.where(np.abs(after - starts) < np.abs(before - starts), after, before)
     errors_ps = (starts - nearest) * 1e12
 
-    # sample vctrl at the reference edges
-    samples = np.interp(starts, time, vctrl)
+    # sample vctrl ahead of each reference edge, clear of the dips on the edge
+    samples = np.interp(sample_times, time, vctrl)
 
     # count ring edges in each reference cycle
     windows = reference_edges + count_offset

@@ -171,7 +171,7 @@ def test_cycle_inputs_from_edges():
 
     inputs = cycle_inputs(reference, fb, ring, time, vctrl)
     np.testing.assert_allclose(inputs.errors_ps, 8.0, atol=1e-6)
-    np.testing.assert_allclose(inputs.vctrl, 0.30 + 1e6 * reference[:-1], rtol=1e-9)
+    np.testing.assert_allclose(inputs.vctrl, 0.30 + 1e6 * (reference[:-1] - 0.5e-9), rtol=1e-9)
     expected = np.full(11, N)
     expected[5] = N + 1
     np.testing.assert_array_equal(inputs.ring_cycles, expected)
@@ -186,3 +186,67 @@ def test_cycle_inputs_outside_the_waveform_fail():
     time = np.linspace(1e-9, 50e-9, 101)
     with pytest.raises(LockError, match="outside"):
         cycle_inputs(reference, reference, reference, time, np.zeros_like(time))
+
+
+def dip_train(reference, time, delays):
+    # a 3 mV, 150 ps triangular dip at every reference edge and every mid-cycle falling edge
+    vctrl = np.full_like(time, 0.32)
+    for edge, delay in zip(reference, delays):
+        for centre in (edge + delay, edge + 2e-9 + delay):
+            vctrl -= 3e-3 * np.clip(1 - np.abs(time - centre) / 75e-12, 0, None)
+    return vctrl
+
+
+def locked_edges(cycles=13, period=4e-9):
+    reference = 1e-9 + np.arange(cycles) * period
+    ring = np.concatenate([edge + 20e-12 + np.arange(N) * period / N for edge in reference])
+    return reference, reference - 8e-12, ring
+
+
+def test_dip_train_on_a_steady_vctrl_reads_steady():
+    reference, fb, ring = locked_edges()
+    time = np.arange(0, 54e-9, 1e-12)
+    # the dips wander by 60 ps against the edge from cycle to cycle, as the ring's phase does
+    vctrl = dip_train(reference, time, delays=np.tile([0.0, 60e-12], reference.size))
+
+    inputs = cycle_inputs(reference, fb, ring, time, vctrl)
+    result = judge_lock(inputs.errors_ps, inputs.vctrl, inputs.ring_cycles, N, REACH)
+    assert result.vctrl_step_mv < 0.01
+    assert result.locked
+
+    on_edge = cycle_inputs(reference, fb, ring, time, vctrl, vctrl_lead_s=0.0)
+    result = judge_lock(on_edge.errors_ps, on_edge.vctrl, on_edge.ring_cycles, N, REACH)
+    assert result.vctrl_step_mv > 2.0
+    assert not result.vctrl_steady
+    assert not result.locked
+
+
+def test_vctrl_sample_before_the_waveform_fails():
+    reference, fb, ring = locked_edges()
+    time = np.linspace(0.6e-9, 54e-9, 5001)
+    vctrl = np.full_like(time, 0.32)
+    with pytest.raises(LockError, match="outside"):
+        cycle_inputs(reference, fb, ring, time, vctrl)
+    assert cycle_inputs(reference, fb, ring, time, vctrl, vctrl_lead_s=0.3e-9).vctrl.size == reference.size - 1
+    with pytest.raises(LockError, match="vctrl_lead_s"):
+        cycle_inputs(reference, fb, ring, time, vctrl, vctrl_lead_s=4e-9)
+    with pytest.raises(LockError, match="vctrl_lead_s"):
+        cycle_inputs(reference, fb, ring, time, vctrl, vctrl_lead_s=-1e-12)
+    with pytest.raises(LockError, match="vctrl_lead_s"):
+        cycle_inputs(reference, fb, ring, time, vctrl, vctrl_lead_s="0.5 ns")
+
+
+def test_garbled_waveform_fails():
+    reference, fb, ring = locked_edges()
+    time = np.linspace(0, 54e-9, 5001)
+    vctrl = np.full_like(time, 0.32)
+    with pytest.raises(LockError, match="one length"):
+        cycle_inputs(reference, fb, ring, time, vctrl[:-1])
+    with pytest.raises(LockError, match="increase"):
+        cycle_inputs(reference, fb, ring, time[::-1], vctrl)
+    broken = vctrl.copy()
+    broken[100] = np.nan
+    with pytest.raises(LockError, match="nan"):
+        cycle_inputs(reference, fb, ring, time, broken)
+    with pytest.raises(LockError, match="not a numeric"):
+        cycle_inputs(reference, fb, ring, time, ["0.32 V"] * time.size)

@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 PYTHON ?= python3
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop plots clean
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa plots clean
 
 all: build test
 
@@ -34,7 +34,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner while designing
-ring ripple divider pump detector loop:
+ring ripple divider pump detector loop kappa:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim_$@_$(CORNER)
 
 plots:

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # Whole-loop bench on transistors
-"""Runs the MDLL core on transistors at one corner, N = 12, 14 and 16 side by side.
-
-Each run starts from a preset band, vctrl and trim code with a phase error, settles, and
-takes a 20 ps reference phase step. The N = 16 run also gives the spur and the power.
-"""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -19,14 +15,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.lock import cycle_inputs, judge_lock  # noqa: E402
+from measure.recurrence import filter_share, fit_loop  # noqa: E402
 from measure.spur import reference_spur  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 FREF = 250e6
 T_REF = 1 / FREF
+T_REF_NS = T_REF * 1e9
 RATIOS = (12, 14, 16)
 NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 
@@ -36,15 +35,26 @@ WINDOW_BELOW_VDD = (0.44, 0.36)
 # Pump trim law: up current = down current * (TRIM_LOW + code * (TRIM_HIGH - TRIM_LOW) / TRIM_CODES)
 TRIM_LOW, TRIM_HIGH, TRIM_CODES = 0.70, 1.45, 127
 
-SETTLE_CYCLES = 15
-STEP_CYCLES = 4
+WARM_CYCLES = 3
+REALIGN_CYCLES = 2
+COMPARED_CYCLES = 22
+STEP_AFTER_CYCLES = 6
 STEP_PS = 20.0
 START_ERROR_PS = 10.0
+FIRST_ERROR_LIMIT_PS = 3.0
+START_STEP_LIMIT_MV = 0.1
 RELEASE_NS = 1.0
+SNAPSHOT_AFTER_NS = 1.0
+RESET_RELEASE_NS = T_REF_NS - SNAPSHOT_AFTER_NS + RELEASE_NS
+VCTRL_LEAD_NS = 0.5
 PROBE_AFTER_FB_NS = 0.15
 EDGE_PS = 15.0
-MAX_STEP_PS = 1.0
+MAX_STEP_PS = 2.0
 SPUR_CYCLES = 8
+DIP_CYCLES = 8
+PARALLEL_RUNS = 3
+TRIALS = 4
+TRIAL_TOLERANCE_PS = 1.0
 
 
 @dataclass(frozen=True)
@@ -72,8 +82,20 @@ class Setup:
     trim: int = 64
     pump_start: tuple = ()
     first_reference_ns: float = 0.0
-    step_cycle: int = SETTLE_CYCLES
-    cycles: int = SETTLE_CYCLES + STEP_CYCLES
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    log: str
+    cpu_s: float
+
+
+@dataclass(frozen=True)
+class Usage:
+    cpu_s: float
+    points: int
+    iterations: int
 
 
 class SimulationError(RuntimeError):
@@ -81,19 +103,62 @@ class SimulationError(RuntimeError):
 
 
 def simulate(corner, name, body):
-    """Run one deck in the corner's folder and return its log text."""
+    """Run one deck in the corner's folder; returns its log and the CPU time it took."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"* cistern-edge {name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
     print(f"loop: running {name} at {corner.name}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=corner.folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN|failed!|=\s*failed", line)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}); see {log}")
-    return text
+    if process.returncode or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {process.returncode}'}); see {log}")
+    return Run(name, text, usage.ru_utime + usage.ru_stime)
+
+
+def run_usage(run):
+    """CPU time, time points and Newton iterations of a transient run."""
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", run.log)
+    iterations = re.search(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", run.log)
+    if not (points and iterations):
+        raise SimulationError(f"{run.name}: the log holds no rusage figures")
+    return Usage(run.cpu_s, int(points[1]), int(iterations[1]))
+
+
+def combined_usage(runs):
+    usages = [run_usage(run) for run in runs]
+    return Usage(sum(usage.cpu_s for usage in usages), sum(usage.points for usage in usages),
+                 sum(usage.iterations for usage in usages))
+
+
+def without_repeated_times(text):
+    """wrdata text without the rows whose time does not increase.
+
+    A run that stops on a breakpoint can end with a step too short for the printed digits,
+    which would read as time standing still.
+    """
+    kept, last = [], -math.inf
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            time = float(words[0])
+        except (IndexError, ValueError):
+            kept.append(line)
+            continue
+        if time > last:
+            kept.append(line)
+            last = time
+    return "\n".join(kept) + "\n"
+
+
+def read_wave(path):
+    path.write_text(without_repeated_times(path.read_text()))
+    return read_wrdata(path, SAVED)
 
 
 def driver(name, source, output):
@@ -114,6 +179,14 @@ def pwl(points):
     return " ".join(f"{time:.6f}n {{{level}*vdd}}" for time, level in points)
 
 
+def clipped(points):
+    """PWL points from time zero on, with the level at zero interpolated from earlier points."""
+    times = np.array([time for time, _ in points])
+    levels = np.array([level for _, level in points], dtype=float)
+    start = float(np.interp(0.0, times, levels))
+    return [(0.0, round(start, 6))] + [(time, level) for time, level in points if time > 0]
+
+
 def code_sources(setup):
     """Static codes and enables, each through a source resistance."""
     levels = {f"band{bit}": (setup.band >> bit) & 1 for bit in range(3)}
@@ -125,29 +198,46 @@ def code_sources(setup):
     return lines
 
 
-def release_sources(release_ns):
-    """div_en rises and pfd_rst falls together, just after a reference edge, through drivers."""
+def step_points(change_ns, before, after):
+    """A level that changes once, or holds when change_ns is None, for a PWL source."""
+    if change_ns is None:
+        return [(0.0, before), (1.0, before)]
+    if change_ns <= 0:
+        return [(0.0, after), (1.0, after)]
+    return [(0.0, before), (change_ns, before), (change_ns + EDGE_PS * 1e-3, after)]
+
+
+def release_sources(release_ns, reset_release_ns):
+    """div_en rises at release_ns and pfd_rst falls at reset_release_ns, through drivers.
+
+    A time of zero or less means released from the start, and a reset time of None holds the
+    PFD in reset for the whole run.
+    """
     lines = []
-    for name, node, before, after in (("div", "div_en", 0, 1), ("rst", "pfd_rst", 1, 0)):
-        points = [(0.0, before), (release_ns, before), (release_ns + EDGE_PS * 1e-3, after)]
-        lines += [f"V{name} {name}_src 0 PWL({pwl(points)})"] + driver(f"drv{name}", f"{name}_src", node)
+    for name, node, change, before, after in (("div", "div_en", release_ns, 0, 1), ("rst", "pfd_rst", reset_release_ns, 1, 0)):
+        lines += [f"V{name} {name}_src 0 PWL({pwl(step_points(change, before, after))})"] + driver(f"drv{name}", f"{name}_src", node)
     return lines
 
 
-def reference_edges(setup, cycles):
-    """Rising-edge times of the reference (ns), with the phase step applied."""
-    times = setup.first_reference_ns + T_REF * 1e9 * np.arange(cycles)
-    times[setup.step_cycle:] += STEP_PS * 1e-3
+def reference_edges(first_ns, count, step_index=None, step_ps=STEP_PS):
+    """Rising-edge times of the reference (ns), later by step_ps from step_index on."""
+    times = first_ns + T_REF_NS * np.arange(count)
+    if step_index is not None:
+        times[step_index:] += step_ps * 1e-3
     return times
 
 
 def reference_source(edges_ns):
-    """The reference as a PWL square wave, low before its first rising edge."""
-    points = [(0.0, 0)]
-    half = T_REF * 1e9 / 2
+    """The reference as a PWL square wave, low before its first rising edge.
+
+    Edges before time zero set the level the run starts from, so a run that starts from a
+    snapshot inside a reference cycle carries on where the snapshot left it.
+    """
+    points = [(min(0.0, edges_ns[0]) - 1.0, 0)]
+    half = T_REF_NS / 2
     for edge in edges_ns:
         points += [(edge, 0), (edge + EDGE_PS * 1e-3, 1), (edge + half, 1), (edge + half + EDGE_PS * 1e-3, 0)]
-    return [f"Vref ref_src 0 PWL({pwl(points)})"]
+    return [f"Vref ref_src 0 PWL({pwl(clipped(points))})"]
 
 
 CORE = ("Xcore ref_in clk_out early band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 "
@@ -156,45 +246,93 @@ SAVED = ["xcore.ref_pfd", "xcore.fb", "xcore.clk", "xcore.vctrl", "xcore.ref_p",
          "xcore.up", "xcore.dn", "clk_out", "i(vsupply)"]
 
 
-def pump_operating_point(corner, setup):
-    """Node voltages of the pump at rest with its output at the preset vctrl.
+def vector(name):
+    return name if name.startswith("i(") else f"v({name})"
 
-    The pump's servo takes about 0.3 us to come up from zero, far longer than a loop run, and
-    the whole core has no operating point that ngspice finds, so the loop run starts the pump
-    from this one.
+
+def initial_conditions(voltages):
+    """.ic cards for (node, volts) pairs, eight to a card."""
+    pairs = [f"v({node})={value:.9g}" for node, value in voltages]
+    return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+
+
+def snapshot_commands(nodes):
+    """Control lines that print the time and every node's voltage at the run's last point."""
+    return ["let last = length(time) - 1", "print time[last]"] + [f"print v({node})[last]" for node in nodes]
+
+
+def parse_snapshot(log, nodes, stop_ns):
+    """Node voltages printed by snapshot_commands, checked for every node and for the stop time."""
+    end = re.search(r"(?m)^time\[last\]\s*=\s*(\S+)", log)
+    if not end:
+        raise SimulationError("the snapshot's time was not printed")
+    if abs(float(end[1]) * 1e9 - stop_ns) > 1e-3:
+        raise SimulationError(f"the snapshot was taken at {float(end[1]) * 1e9:.4f} ns, not at {stop_ns:.4f} ns")
+    found = {}
+    for match in re.finditer(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)\s*$", log):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"the snapshot of {match[1]} reads {match[2]!r}") from None
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise SimulationError(f"the snapshot lacks {len(missing)} nodes, {missing[0]} first")
+    if not all(math.isfinite(found[node]) for node in nodes):
+        raise SimulationError("the snapshot holds a voltage that is not finite")
+    return {node: found[node] for node in nodes}
+
+
+def parse_node_list(log):
+    """Nodes that .ic can set, from ngspice's `display`: device-internal nodes (with #) are left out."""
+    names = re.findall(r"(?m)^\s+([^\s:]+)\s*:\s*voltage,", log)
+    nodes = [name for name in names if "#" not in name]
+    if not any(node == "xcore.vctrl" for node in nodes):
+        raise SimulationError("the node list does not hold xcore.vctrl")
+    return nodes
+
+
+def moved_snapshot(snapshot, shift_v):
+    """The snapshot with vctrl, the pump output and the loop filter's nodes moved by shift_v."""
+    moved = {"xcore.vctrl", "xcore.pump_out"} | {node for node in snapshot if node.startswith("xcore.xfilter.")}
+    if not {"xcore.vctrl", "xcore.pump_out"} <= snapshot.keys():
+        raise SimulationError("the snapshot lacks vctrl or the pump output")
+    return {node: value + shift_v if node in moved else value for node, value in snapshot.items()}
+
+
+def loop_deck(corner, setup, stop_ns, reference_ns, wave, voltages, release_ns, reset_release_ns, nodes=(), from_rest=True):
+    """The whole core with its bench around it; with nodes, the deck also prints their last voltages.
+
+    A run from rest starts from its voltages with uic. A run from a snapshot does not use uic:
+    the operating point then holds every node at its snapshot voltage and solves the devices'
+    internal nodes, which .ic cannot set. With uic they would start at zero and kick vctrl by
+    tens of mV in the first femtoseconds.
     """
-    name = f"pump_op_n{setup.ratio}"
-    lines = ["Vsupply vdd 0 {vdd}", "Vup up 0 0", "Vup_b up_b 0 {vdd}", "Vdn dn 0 0", "Vdn_b dn_b 0 {vdd}",
-             "Vhold0 hold0 0 0", "Vhold1 hold1 0 0", f"Vout pump_out 0 {setup.vctrl:.5f}"]
-    lines += [f"Vtrim{bit} trim{bit} 0 {{{(setup.trim >> bit) & 1}*vdd}}" for bit in range(7)]
-    lines += ["Xpump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 pump_out vdd 0 charge_pump",
-              ".control", "set num_threads=1", "op", "print all", ".endc"]
-    log = simulate(corner, name, "\n".join(lines))
-    found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xpump\.[\w.]+)\s*=\s*(\S+)", log)}
-    if len(found) < 10:
-        raise SimulationError(f"{name}: the operating point printed only {len(found)} pump nodes")
-    return found
-
-
-def loop_deck(corner, setup, stop_ns, reference_ns, wave):
-    """The whole core with its bench around it."""
-    pump = " ".join(f"v(xcore.{node})={value:.6f}" for node, value in setup.pump_start)
-    vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in SAVED)
+    saved = SAVED + [node for node in nodes if node not in SAVED]
     lines = [f".include \"{ROOT / 'circuits' / 'mdll_core.sp'}\"", "Vsupply vdd 0 {vdd}"]
     lines += reference_source(reference_ns) + driver("drvref", "ref_src", "ref_in")
-    lines += code_sources(setup) + release_sources(RELEASE_NS)
+    lines += code_sources(setup) + release_sources(release_ns, reset_release_ns)
     lines += [CORE, "Cload clk_out 0 20f",
               "Nearly_n early_b early 0 0 nmos_rvt l=20n nfin=2", "Nearly_p early_b early vdd vdd pmos_rvt l=20n nfin=2",
-              "Cearly early_b 0 {wire_cap}",
-              # Start from the preset voltages, not an operating point, which the ring and the servos leave undefined.
-              f".ic v(vdd)={corner.vdd:.4f} v(xcore.vctrl)={setup.vctrl:.5f} v(xcore.pump_out)={setup.vctrl:.5f} "
-              f"v(xcore.s1p)={corner.vdd:.4f}",
-              f".ic {pump}",
-              ".options method=trap",
-              ".control", "set num_threads=1", "set numdgt=12", f"save {vectors}",
-              f"tran 0.5p {stop_ns:.4f}n 0 {MAX_STEP_PS}p uic",
-              f"wrdata {wave} {vectors}", "rusage all", ".endc"]
+              "Cearly early_b 0 {wire_cap}"]
+    lines += initial_conditions(voltages)
+    lines += [".options method=trap klu",
+              ".control", "set num_threads=1", "set numdgt=12"]
+    lines += [f"save {' '.join(vector(name) for name in saved[start:start + 16])}" for start in range(0, len(saved), 16)]
+    lines += [f"tran 0.5p {stop_ns:.4f}n 0 {MAX_STEP_PS}p{' uic' if from_rest else ''}",
+              f"wrdata {wave} {' '.join(vector(name) for name in SAVED)}"]
+    lines += snapshot_commands(nodes) if nodes else []
+    lines += ["rusage all", ".endc"]
     return "\n".join(lines)
+
+
+def preset_voltages(corner, setup, vctrl):
+    """Start voltages of a run from rest: vctrl, the supply, a ring node and the pump's operating point.
+
+    The reference buffer's filtered copy of vctrl starts at vctrl, because its 4 ns filter would
+    otherwise leave the reference path dead through the first reference cycles.
+    """
+    return [("vdd", corner.vdd), ("xcore.vctrl", vctrl), ("xcore.pump_out", vctrl), ("xcore.xref.vctrl_ref", vctrl),
+            ("xcore.s1p", corner.vdd)] + list(setup.pump_start)
 
 
 def rising(wave, node, vdd, count=None):
@@ -223,8 +361,152 @@ def code_for_error(error_ps, reset_ps):
     return int(np.clip(round((ratio - TRIM_LOW) * TRIM_CODES / (TRIM_HIGH - TRIM_LOW)), 0, TRIM_CODES))
 
 
+def paired_errors_ps(references, fb):
+    """PFD error of each reference edge against its nearest fb edge (ps)."""
+    references, fb = np.asarray(references, dtype=float), np.asarray(fb, dtype=float)
+    if references.size == 0 or fb.size == 0:
+        raise MeasurementError("no reference or no fb edges to pair")
+    index = np.searchsorted(fb, references)
+    after = fb[np.minimum(index, fb.size - 1)]
+    before = fb[np.maximum(index - 1, 0)]
+    nearest = np.where(np.abs(after - references) < np.abs(before - references), after, before)
+    return (references - nearest) * 1e12
+
+
+def window_slope(frequencies, band, vdd):
+    """d(ln f)/d(vctrl) of a band (1/V) between the window's ends."""
+    fast, slow = (frequencies[band, below] for below in WINDOW_BELOW_VDD)
+    return math.log(fast / slow) / ((vdd - WINDOW_BELOW_VDD[0]) - (vdd - WINDOW_BELOW_VDD[1]))
+
+
+def error_slope_ps_per_v(log_slope_per_v, share=1.0):
+    """Change of the PFD error (ps) per volt of vctrl when vctrl moves for `share` of a reference cycle.
+
+    The fb edge comes N ring periods after the injected edge, so a faster ring (larger ln f)
+    brings it earlier and makes the error, reference minus fb, larger by T_ref per unit of ln f.
+    """
+    return T_REF * 1e12 * log_slope_per_v * share
+
+
+def vctrl_correction(target_ps, measured_ps, slope_ps_per_v):
+    """vctrl move (V) that brings the PFD error from the measured to the target value."""
+    if not (math.isfinite(slope_ps_per_v) and slope_ps_per_v != 0):
+        raise MeasurementError(f"the error's slope against vctrl is {slope_ps_per_v!r} ps/V")
+    return (target_ps - measured_ps) / slope_ps_per_v
+
+
+def refined_correction(target_ps, before, after, estimate_ps_per_v):
+    """The next vctrl move by the secant through two (move, error) points.
+
+    Falls back on the estimated slope when the two moved the error the other way or not at all.
+    Returns the move and the slope it used.
+    """
+    (shift_before, error_before), (shift_after, error_after) = before, after
+    slope = (error_after - error_before) / (shift_after - shift_before) if shift_after != shift_before else 0.0
+    if not (math.isfinite(slope) and slope * estimate_ps_per_v > 0):
+        slope = estimate_ps_per_v
+    return shift_after + vctrl_correction(target_ps, error_after, slope), slope
+
+
+def ring_average(time, signal, center_s, period_s):
+    """Mean of a signal over one period centred on a time, clear of the ring-rate ripple."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    start, stop = center_s - period_s / 2, center_s + period_s / 2
+    if not (period_s > 0 and time[0] <= start and stop <= time[-1]):
+        raise MeasurementError(f"the average over {start:.4g} to {stop:.4g} s falls outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / period_s)
+
+
+def header_parameters(text):
+    """Numeric .param values of a deck's header, by name."""
+    found = {}
+    for match in re.finditer(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text):
+        found[match[1].lower()] = spice_number(match[2])
+    return found
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (2.2p, 2k, 1meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:ohm|[fhvas])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def element_value(expression, parameters):
+    """Value of an element written as a number or {number*parameter*...}."""
+    factors = expression.strip().strip("{}").split("*")
+    value = 1.0
+    for factor in factors:
+        factor = factor.strip().lower()
+        if factor in parameters:
+            value *= parameters[factor]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def filter_elements(netlist, parameters):
+    """R, C1 and C2 of the loop_filter subcircuit at a corner (ohm, F, F).
+
+    C1 is every capacitor on the input (pump) port, C2 every other capacitor, and R the
+    resistors in series from input to output. Wire loads are left out.
+    """
+    block = re.search(r"(?ims)^\.subckt\s+loop_filter\s+(.*?)$(.*?)^\.ends", netlist)
+    if not block:
+        raise MeasurementError("the netlist holds no loop_filter subcircuit")
+    ports = block[1].split()
+    if len(ports) < 2:
+        raise MeasurementError("the loop_filter subcircuit has no input and output ports")
+    source = ports[0].lower()
+    resistance, c1, c2 = 0.0, 0.0, 0.0
+    for line in block[2].splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() not in "rc" or "wire_cap" in words[3]:
+            continue
+        try:
+            value = element_value(words[3], parameters)
+        except ValueError as error:
+            raise MeasurementError(f"loop_filter: {error}") from None
+        if words[0][0].lower() == "r":
+            resistance += value
+        elif source in (words[1].lower(), words[2].lower()):
+            c1 += value
+        else:
+            c2 += value
+    if not (resistance > 0 and c1 > 0 and c2 > 0):
+        raise MeasurementError(f"loop_filter: R, C1 or C2 not found (R {resistance:g}, C1 {c1:g}, C2 {c2:g})")
+    return resistance, c1, c2
+
+
+def pump_operating_point(corner, setup):
+    """Node voltages of the pump at rest with its output at the preset vctrl.
+
+    The pump's servo takes about 0.3 us to come up from zero, far longer than a loop run, and
+    the whole core has no operating point that ngspice finds, so the loop run starts the pump
+    from this one.
+    """
+    name = f"pump_op_n{setup.ratio}"
+    lines = ["Vsupply vdd 0 {vdd}", "Vup up 0 0", "Vup_b up_b 0 {vdd}", "Vdn dn 0 0", "Vdn_b dn_b 0 {vdd}",
+             "Vhold0 hold0 0 0", "Vhold1 hold1 0 0", f"Vout pump_out 0 {setup.vctrl:.5f}"]
+    lines += [f"Vtrim{bit} trim{bit} 0 {{{(setup.trim >> bit) & 1}*vdd}}" for bit in range(7)]
+    lines += ["Xpump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 pump_out vdd 0 charge_pump",
+              ".control", "set num_threads=1", "op", "print all", ".endc"]
+    log = simulate(corner, name, "\n".join(lines)).log
+    found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xpump\.[\w.]+)\s*=\s*(\S+)", log)}
+    if len(found) < 10:
+        raise SimulationError(f"{name}: the operating point printed only {len(found)} pump nodes")
+    return tuple((f"xcore.{node}", value) for node, value in found.items())
+
+
 def preset_phase(corner, setup):
-    """Short run up to the first fb edge: the reference's timing, the PFD's reset delay and the trim code.
+    """Short run up to the first fb edge: the reference's timing, the PFD's reset delay, the trim code and the start kick.
 
     One reference edge just after the first fb edge gives the reference path's delays and the
     reset delay (the up pulse). The mux sees the reference pair's crossing later than the PFD
@@ -234,17 +516,23 @@ def preset_phase(corner, setup):
     name = f"preset_n{setup.ratio}"
     wave = corner.folder / f"{name}.txt"
     vdd = corner.vdd
-    probe = RELEASE_NS + 1e9 / FREF + 0.25
-    setup = replace(setup, pump_start=tuple(pump_operating_point(corner, setup).items()))
+    probe = RELEASE_NS + T_REF_NS + 0.25
+    setup = replace(setup, pump_start=pump_operating_point(corner, setup))
 
-    # place the probe edge after the first fb edge, once more if the guess was early
-    for _ in range(2):
-        simulate(corner, name, loop_deck(corner, setup, probe + 0.6, [probe], wave))
-        data = read_wrdata(wave, SAVED)
+    # take the kick that the starting ring puts on vctrl ahead of the probe edge, then start that much lower
+    # and place the probe edge after the first fb edge, once more if the guess was early
+    runs, start, kick = [], setup.vctrl, None
+    for _ in range(3):
+        runs.append(simulate(corner, name, loop_deck(corner, setup, probe + 0.6, [probe], wave,
+                                                     preset_voltages(corner, setup, start), RELEASE_NS, RELEASE_NS)))
+        data = read_wave(wave)
         fb = rising(data, "xcore.fb", vdd, count=1)[0]
-        if fb * 1e9 < probe - 0.05:
+        if kick is None:
+            kick = float(np.interp((probe - VCTRL_LEAD_NS) * 1e-9, data.time, data["xcore.vctrl"])) - setup.vctrl
+            start = setup.vctrl - kick
+        elif fb * 1e9 < probe - 0.05:
             break
-        probe = fb * 1e9 + PROBE_AFTER_FB_NS
+        probe = max(probe, fb * 1e9 + PROBE_AFTER_FB_NS)
     else:
         raise SimulationError(f"{name}: the first fb edge ({fb * 1e9:.3f} ns) does not come before the probe edge")
     reference = rising(data, "xcore.ref_pfd", vdd, count=1)[-1]
@@ -258,48 +546,210 @@ def preset_phase(corner, setup):
     reset_ps = widths[0] * 1e12
     path_ps = ((reference_pair - reference) - (ring_pair - fb)) * 1e12
     code = code_for_error(-path_ps, reset_ps)
-    pump = replace(setup, trim=code)
-    pump = tuple(pump_operating_point(corner, pump).items())
+
+    pump = pump_operating_point(corner, replace(setup, trim=code))
 
     # put the first reference edge START_ERROR_PS after the first fb edge
     first = fb * 1e9 + START_ERROR_PS * 1e-3 - (reference * 1e9 - probe)
-    return replace(setup, first_reference_ns=first, trim=code, pump_start=pump), reset_ps, path_ps
+    setup = replace(setup, first_reference_ns=first, trim=code, pump_start=pump)
+    return setup, reset_ps, path_ps, kick, runs
 
 
-def run_loop(corner, setup, name):
-    """One settling run with the phase step; returns its waveforms and log."""
-    edges = reference_edges(setup, setup.cycles + 1)
+def list_nodes(corner, setup):
+    """Every node of the bench that .ic can set, from a two-point run."""
+    name = f"nodes_n{setup.ratio}"
+    deck = loop_deck(corner, setup, 0.002, [5.0], corner.folder / f"{name}.txt", preset_voltages(corner, setup, setup.vctrl), 1.0, None)
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith("save "))
+    deck = deck.replace(f"tran 0.5p 0.0020n 0 {MAX_STEP_PS}p uic", f"tran 0.5p 0.0020n 0 {MAX_STEP_PS}p uic\ndisplay")
+    return parse_node_list(simulate(corner, name, deck).log)
+
+
+@dataclass
+class Warm:
+    snapshot: dict
+    errors_ps: np.ndarray
+    vctrl: np.ndarray
+    start_vctrl: float
+    run: Run
+
+
+def warm_start(corner, setup, kick, nodes):
+    """Pre-run with the PFD held in reset, ending in a snapshot 1 ns after its last reference edge."""
+    name = f"warm_n{setup.ratio}"
     wave = corner.folder / f"{name}.txt"
-    log = simulate(corner, name, loop_deck(corner, setup, edges[-1] + 0.3, edges, wave))
-    return read_wrdata(wave, SAVED), log
+    edges = reference_edges(setup.first_reference_ns, WARM_CYCLES + 1)
+    stop = edges[-1] + SNAPSHOT_AFTER_NS
+    start = setup.vctrl - kick
+    run = simulate(corner, name, loop_deck(corner, setup, stop, edges, wave, preset_voltages(corner, setup, start),
+                                           RELEASE_NS, None, nodes))
+    data = read_wave(wave)
+    references = rising(data, "xcore.ref_pfd", corner.vdd, count=edges.size)
+    errors = paired_errors_ps(references, rising(data, "xcore.fb", corner.vdd, count=1))
+    samples = np.array([ring_average(data.time, data["xcore.vctrl"], edge - VCTRL_LEAD_NS * 1e-9, T_REF / setup.ratio)
+                        for edge in references])
+    return Warm(parse_snapshot(run.log, nodes, stop), errors, samples, start, run)
 
 
-def analyse(corner, setup, data, reset_ps):
-    """Lock verdict before the step, loop gain from the step, and the mux static error in lock."""
+def realign(corner, setup, warm, shift_v, nodes):
+    """Second pre-run from the first one's snapshot with vctrl moved, ending in a new snapshot."""
+    name = f"realign_n{setup.ratio}"
+    edges = reference_edges(-SNAPSHOT_AFTER_NS, REALIGN_CYCLES + 1)
+    stop = edges[-1] + SNAPSHOT_AFTER_NS
+    data, run = from_snapshot(corner, setup, name, moved_snapshot(warm.snapshot, shift_v), edges, stop, None, nodes)
+    references = rising(data, "xcore.ref_pfd", corner.vdd, count=REALIGN_CYCLES)
+    errors = paired_errors_ps(references, rising(data, "xcore.fb", corner.vdd, count=1))
+    samples = np.array([ring_average(data.time, data["xcore.vctrl"], edge - VCTRL_LEAD_NS * 1e-9, T_REF / setup.ratio)
+                        for edge in references])
+    return Warm(parse_snapshot(run.log, nodes, stop), errors, samples, warm.snapshot["xcore.vctrl"] + shift_v, run)
+
+
+def main_edges():
+    """Reference edges of a run that starts SNAPSHOT_AFTER_NS after a reference edge (ns).
+
+    The first edge after the start only realigns the ring, with the PFD still held in reset,
+    so that the first compared cycle runs whole at the corrected vctrl.
+    """
+    return reference_edges(-SNAPSHOT_AFTER_NS, COMPARED_CYCLES + 3)
+
+
+def step_edges():
+    return reference_edges(-SNAPSHOT_AFTER_NS, STEP_AFTER_CYCLES + 3, step_index=2)
+
+
+def from_snapshot(corner, setup, name, snapshot, edges, stop_ns, reset_release_ns, nodes=()):
+    """A run that starts from a snapshot, with the divider released."""
+    wave = corner.folder / f"{name}.txt"
+    run = simulate(corner, name, loop_deck(corner, setup, stop_ns, edges, wave, list(snapshot.items()), 0.0,
+                                           reset_release_ns, nodes, from_rest=False))
+    return read_wave(wave), run
+
+
+def compared_references(corner, data, count):
+    """Rising edges at the PFD's reference input after the PFD's release (s)."""
+    references = rising(data, "xcore.ref_pfd", corner.vdd)
+    references = references[references > RESET_RELEASE_NS * 1e-9]
+    if references.size < count:
+        raise MeasurementError(f"{references.size} compared reference edges, expected {count}")
+    return references[:count]
+
+
+def first_error_ps(corner, data):
+    references = compared_references(corner, data, 1)
+    return float(paired_errors_ps(references, rising(data, "xcore.fb", corner.vdd, count=1))[0])
+
+
+@dataclass
+class Outcome:
+    setup: Setup
+    reset_ps: float
+    path_ps: float
+    kick_v: float
+    first_warm: Warm
+    realign_shift_v: float
+    warm: Warm
+    slope_ps_per_v: float
+    trial_slope_ps_per_v: float
+    shift_v: float
+    trials: list
+    main: object
+    step: object
+    usage: dict
+
+
+def settle(corner, setup, frequencies, nodes):
+    """Warm start, correction, settling run and phase step of one ratio."""
+    usage = {}
+    setup, reset_ps, path_ps, kick, preset_runs = preset_phase(corner, setup)
+    usage["preset"] = combined_usage(preset_runs)
+    warm = warm_start(corner, setup, kick, nodes)
+    usage["warm"] = run_usage(warm.run)
+
+    # move vctrl by the estimated correction and let every node follow it with the PFD still in reset
+    # Nodes that follow vctrl (vbn, the ring's levels) keep their old voltages in a moved snapshot and
+    # pull vctrl back by about 8 % of the move as they settle, which would show as a start step.
+    slope = error_slope_ps_per_v(window_slope(frequencies, setup.band, corner.vdd))
+    moved = vctrl_correction(START_ERROR_PS, warm.errors_ps[-1], slope)
+    first_warm, warm = warm, realign(corner, setup, warm, moved, nodes)
+    usage["realign"] = run_usage(warm.run)
+
+    # correct the rest so that the first compared error is the intended one
+    shift, trial_slope = vctrl_correction(START_ERROR_PS, warm.errors_ps[-1], slope), slope
+    edges = main_edges()
+    points, trial_runs = [], []
+
+    # run the first cycle alone until its error is close, then settle from the same move
+    # The pre-run's last error belongs to the cycle before the snapshot and can still alternate,
+    # so only the trials' own errors enter the secant.
+    for _ in range(TRIALS):
+        data, run = from_snapshot(corner, setup, f"trial{len(trial_runs)}_n{setup.ratio}", moved_snapshot(warm.snapshot, shift),
+                                  edges[:4], edges[2] + 0.3, RESET_RELEASE_NS)
+        trial_runs.append(run)
+        points.append((shift, first_error_ps(corner, data)))
+        if abs(points[-1][1] - START_ERROR_PS) <= TRIAL_TOLERANCE_PS:
+            break
+        if len(points) == 1:
+            shift += vctrl_correction(START_ERROR_PS, points[-1][1], slope)
+        else:
+            shift, trial_slope = refined_correction(START_ERROR_PS, points[-2], points[-1], slope)
+    usage["trial"] = combined_usage(trial_runs)
+
+    # settle from the corrected snapshot and keep the end for the step
+    stop = edges[-1] + SNAPSHOT_AFTER_NS
+    data, run = from_snapshot(corner, setup, f"loop_n{setup.ratio}", moved_snapshot(warm.snapshot, shift), edges, stop,
+                              RESET_RELEASE_NS, nodes)
+    usage["main"] = run_usage(run)
+    end = parse_snapshot(run.log, nodes, stop)
+
+    # step the reference phase from the locked state
+    edges = step_edges()
+    step_data, run = from_snapshot(corner, setup, f"step_n{setup.ratio}", end, edges, edges[-1] + 0.3, 0.0)
+    usage["step"] = run_usage(run)
+    return Outcome(setup, reset_ps, path_ps, kick, first_warm, moved, warm, slope, trial_slope, shift, points, data, step_data, usage)
+
+
+def analyse(corner, outcome):
+    """Lock verdict, start figures, dip and static error of the settling run."""
+    setup, data = outcome.setup, outcome.main
     vdd = corner.vdd
-    references = rising(data, "xcore.ref_pfd", vdd, count=setup.cycles)
-    fb = rising(data, "xcore.fb", vdd, count=setup.cycles)
-    ring = rising(data, "xcore.clk", vdd, count=setup.cycles * setup.ratio)
+    references = compared_references(corner, data, COMPARED_CYCLES + 1)
+    fb = rising(data, "xcore.fb", vdd, count=1)
+    ring = rising(data, "xcore.clk", vdd, count=COMPARED_CYCLES * setup.ratio)
     half_ring = 0.5 / (setup.ratio * FREF)
-    inputs = cycle_inputs(references, fb, ring, data.time, data["xcore.vctrl"], count_offset=-half_ring)
-    before = setup.step_cycle
-    verdict = judge_lock(inputs.errors_ps[:before], inputs.vctrl[:before], inputs.ring_cycles[:before], setup.ratio,
-                         trim_reach_ps(reset_ps))
+    inputs = cycle_inputs(references, fb, ring, data.time, data["xcore.vctrl"], count_offset=-half_ring,
+                          vctrl_lead_s=VCTRL_LEAD_NS * 1e-9)
+    verdict = judge_lock(inputs.errors_ps, inputs.vctrl, inputs.ring_cycles, setup.ratio, trim_reach_ps(outcome.reset_ps))
 
-    # loop gain per reference cycle from the step's decay
-    settled = inputs.errors_ps[before - 10:before].mean()
-    decay = inputs.errors_ps[before:before + STEP_CYCLES] - settled
-    gain = float(np.median(1 - decay[1:4] / decay[:3]))
+    # start step, each end averaged over a ring period against the ripple
+    ring_period = T_REF / setup.ratio
+    start = ring_average(data.time, data["xcore.vctrl"], data.time[0] + ring_period / 2, ring_period)
+    first = rising(data, "xcore.ref_pfd", vdd, count=1)[0]
+    before_first = ring_average(data.time, data["xcore.vctrl"], first - VCTRL_LEAD_NS * 1e-9, ring_period)
+    start_step_mv = (before_first - start) * 1e3
+
+    # dips at both reference edges of the last settled cycles
+    last = references[-DIP_CYCLES - 1:]
+    falling = crossings(data.time, data["xcore.ref_pfd"], vdd / 2, "falling")
+    falling = falling[(falling > last[0]) & (falling < last[-1])]
+    dip = largest_dip_mv(data.time, data["xcore.vctrl"], np.sort(np.concatenate([last, falling])))
 
     # static error at the mux: the reference pair's crossing against the ring pair's
     reference_pair = differential_crossings(data.time, data["xcore.ref_p"], data["xcore.ref_n"], "rising")
     ring_pair = differential_crossings(data.time, data["xcore.s4n"], data["xcore.s4p"], "rising")
     errors = []
-    for edge in references[before - 10:before]:
+    for edge in references[-11:-1]:
         near_reference = reference_pair[np.argmin(abs(reference_pair - edge))]
         near_ring = ring_pair[np.argmin(abs(ring_pair - near_reference))]
         errors.append((near_reference - near_ring) * 1e12)
-    return verdict, gain, float(np.mean(errors)), inputs
+    return verdict, inputs, start_step_mv, dip, float(np.mean(errors))
+
+
+def step_response(corner, data, share_a):
+    """The step run's errors and the loop's g and kappa fitted to them."""
+    references = rising(data, "xcore.ref_pfd", corner.vdd, count=STEP_AFTER_CYCLES + 2)
+    errors = paired_errors_ps(references, rising(data, "xcore.fb", corner.vdd, count=1))
+    change = np.zeros(errors.size)
+    change[1] = STEP_PS
+    return errors, fit_loop(errors, change, share_a)
 
 
 def power_mw(data, vdd, start_s, stop_s):
@@ -334,7 +784,7 @@ def ring_frequencies(corner, points, name="preset"):
                   f"let ring_point_{index} = 6/(last-first)",
                   f"print ring_point_{index}", "destroy all"]
     lines += [".endc"]
-    log = simulate(corner, name, "\n".join(lines))
+    log = simulate(corner, name, "\n".join(lines)).log
     found = {}
     for index, point in enumerate(points):
         match = re.search(rf"(?m)^ring_point_{index}\s*=\s*(\S+)", log)
@@ -350,7 +800,7 @@ def preset(corner):
         return ring_frequencies(corner, [(band, below) for below in WINDOW_BELOW_VDD], name=f"preset_band{band}")
 
     found = {}
-    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         for ends in pool.map(band_ends, range(8)):
             found |= ends
     settings = {}
@@ -369,57 +819,113 @@ def preset(corner):
         settings[ratio] = Setup(ratio, band, vctrl)
         print(f"preset_band_n{ratio} = {band}")
         print(f"preset_vctrl_n{ratio} = {vctrl:.4f}")
-    return settings
+    return settings, found
 
 
-def settle(corner, setup):
-    """Preset the phase and the trim, then run the loop."""
-    setup, reset_ps, path_ps = preset_phase(corner, setup)
-    data, log = run_loop(corner, setup, f"loop_n{setup.ratio}")
-    return setup, reset_ps, path_ps, data, log
+def report(corner, ratio, outcome, share_a):
+    """Print one ratio's figures; returns its lock verdict and settling run."""
+    prefix = f"n{ratio}_"
+    setup, warm = outcome.setup, outcome.warm
+    print(f"{prefix}trim_code = {setup.trim}")
+    print(f"{prefix}reset_ps = {outcome.reset_ps:.2f}")
+    print(f"{prefix}path_ps = {outcome.path_ps:.3f}")
+    print(f"{prefix}start_kick_mv = {outcome.kick_v * 1e3:.3f}")
+    for index, error in enumerate(outcome.first_warm.errors_ps):
+        print(f"{prefix}warm_e{index:02d}_ps = {error:.3f}")
+    print(f"{prefix}warm_drift_mv = {np.mean(np.diff(outcome.first_warm.vctrl)) * 1e3:.4f}")
+    print(f"{prefix}realign_shift_mv = {outcome.realign_shift_v * 1e3:.4f}")
+    for index, error in enumerate(warm.errors_ps):
+        print(f"{prefix}realign_e{index:02d}_ps = {error:.3f}")
+    print(f"{prefix}error_slope_ps_per_mv = {outcome.slope_ps_per_v * 1e-3:.3f}")
+    print(f"{prefix}trial_slope_ps_per_mv = {outcome.trial_slope_ps_per_v * 1e-3:.3f}")
+    for index, (shift, error) in enumerate(outcome.trials):
+        print(f"{prefix}trial{index}_shift_mv = {shift * 1e3:.4f}")
+        print(f"{prefix}trial{index}_error_ps = {error:.3f}")
+    print(f"{prefix}start_shift_mv = {outcome.shift_v * 1e3:.4f}")
+    total = 0.0
+    for run, usage in outcome.usage.items():
+        print(f"{prefix}{run}_cpu_s = {usage.cpu_s:.1f}")
+        print(f"{prefix}{run}_points = {usage.points}")
+        print(f"{prefix}{run}_iterations = {usage.iterations}")
+        total += usage.cpu_s
+    print(f"{prefix}cpu_s = {total:.1f}")
+
+    # settling run; a run whose edges cannot be paired did not hold lock
+    verdict = None
+    try:
+        verdict, inputs, start_step_mv, dip, mux_error = analyse(corner, outcome)
+    except MeasurementError as error:
+        print(f"loop: N = {ratio} did not hold lock: {error}")
+    else:
+        print(f"{prefix}intended_error_ps = {START_ERROR_PS:.1f}")
+        print(f"{prefix}first_error_ps = {inputs.errors_ps[0]:.3f}")
+        print(f"{prefix}start_step_mv = {start_step_mv:.4f}")
+        if abs(inputs.errors_ps[0] - START_ERROR_PS) > FIRST_ERROR_LIMIT_PS:
+            print(f"loop: N = {ratio} starts {inputs.errors_ps[0] - START_ERROR_PS:+.2f} ps from the intended error")
+        if abs(start_step_mv) > START_STEP_LIMIT_MV:
+            print(f"loop: N = {ratio} warm start leaves a {start_step_mv:+.3f} mV step on vctrl")
+        for index, error in enumerate(inputs.errors_ps):
+            print(f"{prefix}e{index:02d}_ps = {error:.3f}")
+        print(verdict.report(prefix))
+        print(f"{prefix}vctrl_dip_mv = {dip.dip_mv:.3f}")
+        print(f"{prefix}mux_error_ps = {mux_error:.3f}")
+
+    # phase step
+    try:
+        errors, fit = step_response(corner, outcome.step, share_a)
+    except MeasurementError as error:
+        print(f"loop: N = {ratio} gives no step response: {error}")
+    else:
+        for index, error in enumerate(errors):
+            print(f"{prefix}step_e{index:02d}_ps = {error:.3f}")
+        print(f"{prefix}g = {fit.g:.4f}")
+        print(f"{prefix}kappa = {fit.kappa:.4f}")
+        print(f"{prefix}fit_residual_ps = {fit.residual_ps:.3f}")
+    return verdict
 
 
 def main():
     corner = Corner.from_environment()
-    settings = preset(corner)
+    parameters = header_parameters(corner.header.read_text())
+    resistance, c1, c2 = filter_elements(corner.netlist.read_text(), parameters)
+    share_a = filter_share(resistance, c1, c2, T_REF)
+    print(f"filter_share = {share_a:.4f}")
+    settings, frequencies = preset(corner)
+    nodes = list_nodes(corner, settings[RATIOS[-1]])
 
     with concurrent.futures.ThreadPoolExecutor(len(RATIOS)) as pool:
-        runs = dict(zip(RATIOS, pool.map(lambda ratio: settle(corner, settings[ratio]), RATIOS)))
-
-    # judge each ratio; a run whose edges cannot be paired did not hold lock
-    locked = 0
-    for ratio, (setup, reset_ps, path_ps, data, log) in runs.items():
-        print(f"n{ratio}_trim_code = {setup.trim}")
-        print(f"n{ratio}_reset_ps = {reset_ps:.2f}")
-        print(f"n{ratio}_path_ps = {path_ps:.3f}")
-        cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-        if cpu:
-            print(f"n{ratio}_analysis_s = {float(cpu[1]):.1f}")
+        futures = {ratio: pool.submit(settle, corner, settings[ratio], frequencies, nodes) for ratio in RATIOS}
+    failed = []
+    outcomes = {}
+    for ratio, future in futures.items():
         try:
-            verdict, gain, mux_error, _ = analyse(corner, setup, data, reset_ps)
-        except MeasurementError as error:
-            print(f"loop: N = {ratio} did not hold lock: {error}")
-            continue
-        print(verdict.report(f"n{ratio}_"))
-        print(f"n{ratio}_loop_gain = {gain:.4f}")
-        print(f"n{ratio}_mux_error_ps = {mux_error:.3f}")
-        locked += verdict.locked
+            outcomes[ratio] = future.result()
+        except (SimulationError, MeasurementError) as error:
+            print(f"loop: N = {ratio} did not run to the end: {error}")
+            failed.append(ratio)
 
-    # power of the N = 16 run over the reference cycles before the step, from the source's own edges
-    setup, _, _, data, _ = runs[16]
-    edges_ns = reference_edges(setup, setup.cycles + 1)
-    start, stop = edges_ns[setup.step_cycle - SPUR_CYCLES] * 1e-9, edges_ns[setup.step_cycle] * 1e-9
-    print(f"power_mw = {power_mw(data, corner.vdd, start, stop):.3f}")
+    # judge each ratio
+    locked = 0
+    for ratio, outcome in outcomes.items():
+        verdict = report(corner, ratio, outcome, share_a)
+        locked += bool(verdict and verdict.locked)
     print(f"locked_n = {locked}")
 
-    # spur of the same cycles, which needs the output locked to a multiple of the reference
-    edges = rising(data, "clk_out", corner.vdd)
-    try:
-        spur = reference_spur(edges[(edges > start) & (edges <= stop)], FREF)
-    except MeasurementError as error:
-        print(f"loop: no spur, as the N = 16 output is not locked: {error}")
-    else:
-        print(f"spur_dbc = {spur.spur_dbc:.2f}")
+    # power and spur of the N = 16 run over its last settled cycles, from the source's own edges
+    if 16 in outcomes:
+        data = outcomes[16].main
+        edges = main_edges()
+        start, stop = edges[-1 - SPUR_CYCLES] * 1e-9, edges[-1] * 1e-9
+        print(f"power_mw = {power_mw(data, corner.vdd, start, stop):.3f}")
+        clock = rising(data, "clk_out", corner.vdd)
+        try:
+            spur = reference_spur(clock[(clock > start) & (clock <= stop)], FREF)
+        except MeasurementError as error:
+            print(f"loop: no spur, as the N = 16 output is not locked: {error}")
+        else:
+            print(f"spur_dbc = {spur.spur_dbc:.2f}")
+    if failed:
+        raise SimulationError(f"N = {', '.join(map(str, failed))} did not run to the end")
 
 
 if __name__ == "__main__":

@@ -5,13 +5,20 @@
 Nring_p out_n in_p ring_src vss nmos_slvt l=120n nfin=96 $ as the delay_stage pair
 Nring_n out_p in_n ring_src vss nmos_slvt l=120n nfin=96 $ as the delay_stage pair
 
-* reference pair, identical so both drivers see the same load
-Nref_p out_n ref_p ref_src vss nmos_slvt l=120n nfin=96 $ as the ring pair
-Nref_n out_p ref_n ref_src vss nmos_slvt l=120n nfin=96 $ as the ring pair
+* reference pair
+* Short and a third of the ring pair, because the reference swing steers it fully. Its light
+* gate lets ref_buffer make a 40 ps edge, and its small gate-drain capacitance keeps the
+* ring's ripple off ref_p and ref_n (150 ps and 70 mV peak to peak with the ring pair's size).
+Nref_p out_n ref_p ref_src vss nmos_slvt l=20n nfin=32 $ fast, clean reference edge at the mux
+Nref_n out_p ref_n ref_src vss nmos_slvt l=20n nfin=32 $ as Nref_p
 
 * steer the tail current
 Nsteer_ring ring_src sel_b tail vss nmos_slvt l=20n nfin=48 $ short and wide: under 20 ps switching
 Nsteer_ref ref_src sel tail vss nmos_slvt l=20n nfin=48 $ as Nsteer_ring
+* The ring pair keeps part of the tail through the window. Its pull toward the ring's own edge
+* offsets the delay stages' memory of their last transition, which alone leaves kappa between
+* -0.03 (band 7, fast end) and 0.36 (band 0, slow end) at tt.
+Nsteer_keep ring_src vdd tail vss nmos_slvt l=20n nfin=4 $ each fin moves kappa by about -0.04
 
 * base loads, always on
 Nload_pd out_p out_p vdd vdd pmos_slvt l=175n nfin=24 $ sets the band 0 current

@@ -12,50 +12,60 @@ Nsb1_p drive_pre ref_in vdd vdd pmos_lvt l=20n nfin=2 $ light load on the refere
 Nsb2_n drive_n vdd drive_pre vss nmos_lvt l=20n nfin=4 $ delay match
 Nsb2_p drive_n vss drive_pre vdd pmos_lvt l=20n nfin=4 $ delay match
 
-* ring-level stage, a copy of delay_stage
-Nin_p ref_n drive_p src vss nmos_slvt l=120n nfin=96 $ as the delay_stage pair
-Nin_n ref_p drive_n src vss nmos_slvt l=120n nfin=96 $ as the delay_stage pair
+* ring-level stage, with delay_stage's loads and tail
+Nin_p ref_n drive_p src vss nmos_slvt l=20n nfin=32 $ CMOS input steers it fully; a light gate gives a fast edge
+Nin_n ref_p drive_n src vss nmos_slvt l=20n nfin=32 $ as Nin_p
 Nsteer src vdd tail vss nmos_slvt l=20n nfin=48 $ as the mux steering device
+
+* filter vctrl and vbn for the loads and tails
+* The gate charge that each reference edge couples into the loads and tails goes into these
+* capacitors instead of the loop filter and the ring's vbn, which the ring's common mode would
+* carry on into vctrl. A lag of a few ns moves the reference path's delay by a negligible amount.
+* A run that starts with uic must give vctrl_ref and vbn_ref their operating levels.
+Rfilter vctrl vctrl_ref {10k*res_scale}
+Cfilter vctrl_ref vdd {0.4p*cap_scale}
+Rbias vbn vbn_ref {10k*res_scale}
+Cbias vbn_ref vss {0.2p*cap_scale}
 
 * base loads, always on
 Nload_pd ref_p ref_p vdd vdd pmos_slvt l=175n nfin=24 $ sets the band 0 current
-Nload_pc ref_p vctrl vdd vdd pmos_slvt l=175n nfin=24 $ equal to the diode for a symmetric curve
+Nload_pc ref_p vctrl_ref vdd vdd pmos_slvt l=175n nfin=24 $ equal to the diode for a symmetric curve
 Nload_nd ref_n ref_n vdd vdd pmos_slvt l=175n nfin=24 $ sets the band 0 current
-Nload_nc ref_n vctrl vdd vdd pmos_slvt l=175n nfin=24 $ equal to the diode for a symmetric curve
+Nload_nc ref_n vctrl_ref vdd vdd pmos_slvt l=175n nfin=24 $ equal to the diode for a symmetric curve
 
 * base tail
-Ntail tail vbn vss vss nmos_slvt l=60n nfin=96 $ four fins a load fin keep vbn low at the fast end
+Ntail tail vbn_ref vss vss nmos_slvt l=60n nfin=96 $ four fins a load fin keep vbn low at the fast end
 
 * A segment is switched at the sources of its loads, so the diode half needs
 * no switch between its gate and drain. The replica carries the same switches.
 * band0 segment, 1 unit
 Nsw0_p seg0_p band0_b vdd vdd pmos_slvt l=20n nfin=6 $ twice the segment fins for a small drop
 Nseg0_pd ref_p ref_p seg0_p vdd pmos_slvt l=175n nfin=3 $ binary weight
-Nseg0_pc ref_p vctrl seg0_p vdd pmos_slvt l=175n nfin=3 $ binary weight
+Nseg0_pc ref_p vctrl_ref seg0_p vdd pmos_slvt l=175n nfin=3 $ binary weight
 Nsw0_n seg0_n band0_b vdd vdd pmos_slvt l=20n nfin=6 $ twice the segment fins for a small drop
 Nseg0_nd ref_n ref_n seg0_n vdd pmos_slvt l=175n nfin=3 $ binary weight
-Nseg0_nc ref_n vctrl seg0_n vdd pmos_slvt l=175n nfin=3 $ binary weight
-Ntail0 tail vbn tseg0 vss nmos_slvt l=60n nfin=12 $ four fins a load fin, as the base
+Nseg0_nc ref_n vctrl_ref seg0_n vdd pmos_slvt l=175n nfin=3 $ binary weight
+Ntail0 tail vbn_ref tseg0 vss nmos_slvt l=60n nfin=12 $ four fins a load fin, as the base
 Ntsw0 tseg0 band0 vss vss nmos_slvt l=20n nfin=12 $ as wide as its tail for a small drop
 
 * band1 segment, 2 units
 Nsw1_p seg1_p band1_b vdd vdd pmos_slvt l=20n nfin=12 $ twice the segment fins for a small drop
 Nseg1_pd ref_p ref_p seg1_p vdd pmos_slvt l=175n nfin=6 $ binary weight
-Nseg1_pc ref_p vctrl seg1_p vdd pmos_slvt l=175n nfin=6 $ binary weight
+Nseg1_pc ref_p vctrl_ref seg1_p vdd pmos_slvt l=175n nfin=6 $ binary weight
 Nsw1_n seg1_n band1_b vdd vdd pmos_slvt l=20n nfin=12 $ twice the segment fins for a small drop
 Nseg1_nd ref_n ref_n seg1_n vdd pmos_slvt l=175n nfin=6 $ binary weight
-Nseg1_nc ref_n vctrl seg1_n vdd pmos_slvt l=175n nfin=6 $ binary weight
-Ntail1 tail vbn tseg1 vss nmos_slvt l=60n nfin=24 $ four fins a load fin, as the base
+Nseg1_nc ref_n vctrl_ref seg1_n vdd pmos_slvt l=175n nfin=6 $ binary weight
+Ntail1 tail vbn_ref tseg1 vss nmos_slvt l=60n nfin=24 $ four fins a load fin, as the base
 Ntsw1 tseg1 band1 vss vss nmos_slvt l=20n nfin=24 $ as wide as its tail for a small drop
 
 * band2 segment, 4 units
 Nsw2_p seg2_p band2_b vdd vdd pmos_slvt l=20n nfin=24 $ twice the segment fins for a small drop
 Nseg2_pd ref_p ref_p seg2_p vdd pmos_slvt l=175n nfin=12 $ binary weight
-Nseg2_pc ref_p vctrl seg2_p vdd pmos_slvt l=175n nfin=12 $ binary weight
+Nseg2_pc ref_p vctrl_ref seg2_p vdd pmos_slvt l=175n nfin=12 $ binary weight
 Nsw2_n seg2_n band2_b vdd vdd pmos_slvt l=20n nfin=24 $ twice the segment fins for a small drop
 Nseg2_nd ref_n ref_n seg2_n vdd pmos_slvt l=175n nfin=12 $ binary weight
-Nseg2_nc ref_n vctrl seg2_n vdd pmos_slvt l=175n nfin=12 $ binary weight
-Ntail2 tail vbn tseg2 vss nmos_slvt l=60n nfin=48 $ four fins a load fin, as the base
+Nseg2_nc ref_n vctrl_ref seg2_n vdd pmos_slvt l=175n nfin=12 $ binary weight
+Ntail2 tail vbn_ref tseg2 vss nmos_slvt l=60n nfin=48 $ four fins a load fin, as the base
 Ntsw2 tseg2 band2 vss vss nmos_slvt l=20n nfin=48 $ as wide as its tail for a small drop
 
 * band inverters
@@ -88,6 +98,8 @@ Nf6n ref_pfd ref_fbi vss vss nmos_lvt l=20n nfin=4 $ copy of the fb driver: PFD 
 
 * wire load
 Cref_b ref_b vss {wire_cap}
+Cvctrl_ref vctrl_ref vss {wire_cap}
+Cvbn_ref vbn_ref vss {wire_cap}
 Cdrive_p drive_p vss {wire_cap}
 Cdrive_pre drive_pre vss {wire_cap}
 Cdrive_n drive_n vss {wire_cap}

@@ -521,9 +521,12 @@ def preset_phase(corner, setup):
 
     # take the kick that the starting ring puts on vctrl ahead of the probe edge, then start that much lower
     # and place the probe edge after the first fb edge, once more if the guess was early
+    # The ring waits for the replica's vbn before it starts, about 2 ns from rest, so the first
+    # run lasts a reference period longer to be sure of an fb edge.
     runs, start, kick = [], setup.vctrl, None
     for _ in range(3):
-        runs.append(simulate(corner, name, loop_deck(corner, setup, probe + 0.6, [probe], wave,
+        stop = probe + 0.6 + (T_REF_NS if kick is None else 0.0)
+        runs.append(simulate(corner, name, loop_deck(corner, setup, stop, [probe], wave,
                                                      preset_voltages(corner, setup, start), RELEASE_NS, RELEASE_NS)))
         data = read_wave(wave)
         fb = rising(data, "xcore.fb", vdd, count=1)[0]

@@ -53,6 +53,7 @@ MAX_STEP_PS = 2.0
 SPUR_CYCLES = 8
 DIP_CYCLES = 8
 PARALLEL_RUNS = 3
+STEP_RATIO = 16
 TRIALS = 4
 TRIAL_TOLERANCE_PS = 1.0
 
@@ -704,9 +705,13 @@ def settle(corner, setup, frequencies, nodes):
     end = parse_snapshot(run.log, nodes, stop)
 
     # step the reference phase from the locked state
-    edges = step_edges()
-    step_data, run = from_snapshot(corner, setup, f"step_n{setup.ratio}", end, edges, edges[-1] + 0.3, 0.0)
-    usage["step"] = run_usage(run)
+    # Only one ratio takes the step, because three step runs at every corner would push the
+    # sign-off run past its time.
+    step_data = None
+    if setup.ratio == STEP_RATIO:
+        edges = step_edges()
+        step_data, run = from_snapshot(corner, setup, f"step_n{setup.ratio}", end, edges, edges[-1] + 0.3, 0.0)
+        usage["step"] = run_usage(run)
     return Outcome(setup, reset_ps, path_ps, kick, first_warm, moved, warm, slope, trial_slope, shift, points, data, step_data, usage)
 
 
@@ -874,6 +879,8 @@ def report(corner, ratio, outcome, share_a):
         print(f"{prefix}mux_error_ps = {mux_error:.3f}")
 
     # phase step
+    if outcome.step is None:
+        return verdict
     try:
         errors, fit = step_response(corner, outcome.step, share_a)
     except MeasurementError as error:

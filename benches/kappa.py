@@ -375,7 +375,7 @@ def main():
     print(f"vctrl_dip_idle_mv = {max(idle_dips):.4f}")
     print(f"vctrl_dip_injected_mv = {max(injected_dips):.4f}")
     print(f"vctrl_dip_mv = {max(idle_dips + injected_dips):.4f}")
-    print(f"analysis_cpu_min = {cpu / 60:.2f}")
+    print(f"analysis_elapsed_min = {cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

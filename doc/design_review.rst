@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and reported only faults that they could show.
-A second reading of the plan added three cases (S1 to S3). The table gives each failing case, its
+A second reading of the plan added three cases (S1 to S3). The first transistor loop was then
+reviewed on its netlists and runs (L1 to L8), and the revised plan once more (D1 to D5). The table gives each failing case, its
 severity, the fix, and the test or run that covers it. A row marked *planned* names the part that
 it waits for, which is listed in signoff/pending until it exists.
 
@@ -39,9 +40,9 @@ it waits for, which is listed in signoff/pending until it exists.
      - The control window lies on the low-gain end. C1 and Icp are set from the measured Kvco,rel
        so that g stays between 0.14 and 0.5.
      - Ring bench (kvco at both window ends of every band and corner) and the loop-gain table of
-       the design notes. g stays within 0.14 to 0.5 at tt and ss but reaches 0.58 at ff, which is
-       listed in signoff/pending. The loop bench's step response alternates in sign, so reading g
-       from it needs the injected loop's own form (*planned* with the model).
+       the design notes. With g taken on C1 + C2, g runs from 0.13 at ss to 0.49 at ff, and the
+       miss at ss is listed in signoff/pending. The loop bench fits g and κ to its step response
+       with the injected loop's recurrence (L6).
    * - R4
      - A lock test of ±5 ps at the PFD fails a correct loop, because the trim holds a deliberate
        offset at the PFD.
@@ -90,9 +91,10 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - No kit cells inside the loop. A 20 ns run is measured first, and the two-run substitute is
        used if a corner would pass 30 minutes.
-     - The 20 ns run recorded in the design notes (384 s of CPU at tt). A loop run of 19 cycles
-       took about 2500 s of CPU in the second full sign-off run, so a corner passes 30 minutes and
-       the two-run substitute is needed. *Planned*: the substitute, listed in signoff/pending.
+     - The 20 ns run recorded in the design notes (384 s of CPU at tt), and the rusage of every
+       loop run, which the loop bench prints. With the warm start, KLU and a 2 ps step a main run
+       of 22 compared cycles takes about 1550 s of CPU at tt, so the whole transistor loop runs at
+       every corner and the two-run substitute is not needed (L4).
    * - R11
      - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
      - moderate
@@ -142,3 +144,94 @@ it waits for, which is listed in signoff/pending until it exists.
        larger of that and the static pushing.
      - Ripple bench, row pushing_ripple (at most 0.15 %/%). *Planned*: the model bench's use of
        the larger of the two figures.
+   * - L1
+     - The injection did not realign the ring. The first loop's errors alternated, with κ of 0.3
+       to 0.7 and an alternating root down to −0.89 at N = 12, and no run that CI affords could
+       settle N = 12. The reference pair's input rose over 150 ps with 70 mV of ring ripple.
+     - serious
+     - The mux's reference pair is light (32 fins, 20 nm), which gives a 40 ps reference edge
+       with about 5 mV of ripple. κ came mostly from the delay stages' memory of their last
+       transition, which a kept ring share in the mux offsets. \|κ\| is still up to 0.240 at tt.
+     - Kappa bench (every band at both window ends, every corner) with the project row
+       kappa_max_abs, missed and listed in signoff/pending. The loop bench prints g and κ fitted
+       to its step response.
+   * - L2
+     - vctrl dipped 2.5 to 3 mV at both reference edges, about 1.5 ps of ring phase each.
+     - serious
+     - The reference buffer's loads and tails take filtered copies of vctrl and vbn, and the loop
+       filter's C2 is 1.6 pF of its 2.6 pF.
+     - Kappa bench, project row vctrl_dip (at most 0.5 mV) at idle and injected edges. The loop
+       bench prints the largest dip over its settled cycles.
+   * - L3
+     - The run started from preset voltages with uic, and the starting ring moved vctrl by
+       10 mV, so the first compared error was −70 ps instead of +10 ps.
+     - serious
+     - Warm start: warm runs with the PFD reset, a snapshot of every node, vctrl corrected from
+       the warm run's own error, and a second warm run at the corrected vctrl.
+     - The loop bench prints the intended and first compared errors (within 3 ps) and the start
+       step on vctrl against its 0.1 mV budget, at every corner.
+   * - L4
+     - A loop run of 19 cycles took 2590 s of CPU at a 1 ps step, so ss and ff could not run whole.
+     - serious
+     - Loop runs at a 2 ps maximum step with KLU. The whole transistor loop runs at every corner.
+     - The loop bench prints the rusage of every run. lock_corners is judged on the whole loop.
+   * - L5
+     - The lock criterion sampled vctrl on the reference edge, in the dip, and read 2.48 mV a cycle.
+     - moderate
+     - vctrl is sampled 0.5 ns before each reference edge.
+     - Unit test: a dip train on a steady vctrl reads steady and locked, and sampled on the edge
+       it would not.
+   * - L6
+     - g read as 1 − e[n+1]/e[n] after a step is wrong for an MDLL, and a one-pole model cannot
+       match a loop with two modes.
+     - serious
+     - g and κ are fitted together with the recurrence of the Loop dynamics section.
+       model_error_pct compares six cycles after the step.
+     - Unit tests of the fit on series of known g, κ and a. *Planned*: the model and the
+       model_agreement row.
+   * - L7
+     - The static error at the mux was about −10 ps with a code from a one-edge path measurement,
+       and the spur was read from unsettled cycles.
+     - moderate
+     - The spur is read from settled cycles. The code is to come from the detector's own search.
+     - Loop bench, spur row from the last eight of 22 settled cycles. *Planned*: the
+       detector-driven code and the injection bench.
+   * - L8
+     - The detector's mismatch was 3.5 ps (3σ) against its 1 ps budget.
+     - serious
+     - The converters' first amplifiers are scaled up.
+     - *Planned*: the injection bench over seeds at every corner.
+   * - D1
+     - A model error divided by the step cannot catch a wrong model.
+     - serious
+     - The step cycle is left out and the difference is divided by the transistors' largest
+       error after it.
+     - Unit test: a model with g = 0.28 against transistors with g = 0.14 reads 41%.
+   * - D2
+     - A κ row with only an upper bound passes a weak injection (κ = −0.9), which locks in 67 to
+       74 cycles.
+     - serious
+     - \|κ\| at most 0.15, over offsets within ±20 ps.
+     - The kappa_max_abs row bounds the magnitude. Unit tests: a slope of −0.5 reads −0.5, and a
+       recurrence at κ = −0.9 is not locked after 25 cycles.
+   * - D3
+     - Read as a phase, u turns a reference step into a frequency step, and the fit returns
+       g + κ near 1.4.
+     - serious
+     - u is the change of the reference period, the step in its own cycle only.
+     - Unit test: a step written as a phase gives g of about 1.56 where 0.36 is true, and the
+       period form fits right.
+   * - D4
+     - A 1 mV warm-start budget is 14 to 28 ps of error a cycle, and a run from there needs more
+       cycles than CI affords.
+     - serious
+     - Start step at most 0.1 mV, 22 compared cycles with KLU, and the step run from a snapshot
+       of the locked run.
+     - The loop bench prints the start step, the first error and the rusage of every run at
+       every corner.
+   * - D5
+     - A fit that assumes a = 1 reads κ − g(1 − a) as κ.
+     - serious
+     - The fit takes a from R, C1 and C2 of the loop filter at the corner.
+     - Unit test: a series made with a = 0.74 fits back to κ = 0.15. The kappa bench's κ and the
+       loop's fitted κ stand side by side in the README's table.

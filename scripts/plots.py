@@ -19,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from measure.lock import cycle_inputs  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 TT = {"name": "tt", "vdd": 0.7, "model": "7nm_TT.pm", "temp": 25}
@@ -69,21 +68,28 @@ def lock_transient():
     runs = sorted((ROOT / "build").glob("**/spec/loop/tt*/loop_n16.txt"), key=lambda path: path.stat().st_mtime)
     if not runs:
         raise SystemExit("plots: no loop_n16.txt from a loop bench run at tt; run make loop CORNER=tt first")
-    print(f"plots: lock transient from {runs[-1].relative_to(ROOT)}")
-    data = read_wrdata(runs[-1], bench.SAVED)
+    main_run, step_run = runs[-1], runs[-1].with_name("step_n16.txt")
+    if not step_run.exists():
+        raise SystemExit(f"plots: {step_run.relative_to(ROOT)} is missing beside {main_run.name}")
+    print(f"plots: lock transient from {main_run.relative_to(ROOT)} and {step_run.name}")
     vdd = TT["vdd"]
-    references = bench.rising(data, "xcore.ref_pfd", vdd)
-    fb = bench.rising(data, "xcore.fb", vdd)
-    ring = bench.rising(data, "xcore.clk", vdd)
-    inputs = cycle_inputs(references, fb, ring, data.time, data["xcore.vctrl"], count_offset=-0.5 / (16 * bench.FREF))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    times = references[:-1] * 1e9
-    top.plot(times, inputs.errors_ps, marker=".")
-    top.set_ylabel("PFD error (ps)")
-    top.set_title("Loop at N = 16, tt, transistors: settling, then a 20 ps step")
-    bottom.plot(data.time * 1e9, data["xcore.vctrl"] * 1e3, linewidth=0.6)
+
+    # pair the compared reference edges with fb in both runs
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 7))
+    for axes, path, title in ((top, main_run, "settling from a warm start"), (middle, step_run, "20 ps reference step")):
+        data = bench.read_wave(path)
+        references = bench.rising(data, "xcore.ref_pfd", vdd)
+        if path == main_run:
+            references = references[references > bench.RESET_RELEASE_NS * 1e-9]
+        errors = bench.paired_errors_ps(references, bench.rising(data, "xcore.fb", vdd))
+        axes.plot(np.arange(errors.size), errors, marker=".")
+        axes.set_ylabel("PFD error (ps)")
+        axes.set_title(f"N = 16, tt, transistors: {title}", fontsize=9)
+        if path == main_run:
+            bottom.plot(data.time * 1e9, data["xcore.vctrl"] * 1e3, linewidth=0.6)
+    middle.set_xlabel("reference cycle")
     bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("time (ns)")
+    bottom.set_xlabel("time in the settling run (ns)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_n16.png", dpi=100)
 

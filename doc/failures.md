@@ -34,6 +34,33 @@ signoff/pending or below under attempts.
 - **ref_pfd never rose.** The enable side of the copied fb NOR had its gate at vdd, so the NOR's
   output was held low. The gate now sits at vss, as the divider's gb is while fb is enabled.
 
+## Injection
+
+- **The injected edge carried 0.3 to 0.7 of the PFD error into the next cycle** (the first loop
+  at tt, N = 12, 14, 16). A development deck that drove the mux's reference pair from an ideal,
+  fast and ripple-free source still gave κ of about 0.31 at band 0's slow end, against 0.35 for
+  the circuit, so the reference drive was not the cause. The waveforms show the mux output
+  settling further while a late reference holds it, and the stages after it, which have not
+  settled within half a ring period, carry that into their next transitions. Without a
+  correction κ runs from −0.03 (band 7, fast end) to 0.36 (band 0, slow end) at tt. A 4-fin
+  device that keeps part of the tail on the ring pair through the window pulls κ down by about
+  0.04 a fin. Open: its pull grows with the band and at ff, so no single size holds every band
+  (see the kappa attempts below).
+- **Reference pair edge of 150 ps with 70 mV of ring ripple.** The mux's reference pair copied
+  the ring pair (96 fins, 120 nm), whose gate loaded the reference buffer and whose gate-drain
+  capacitance coupled the ring back onto ref_p and ref_n. A 32-fin, 20 nm pair, which the
+  reference swing steers fully, gives a 40 ps edge with about 5 mV of ripple. The buffer's own
+  pair became the same size, because its CMOS input steers it fully.
+- **vctrl dips of 2.2 to 2.6 mV at the idle reference edges.** The reference buffer's tail node
+  jumped from 0.21 to 0.34 V at each edge, which moved vbn by 2 mV and, through the ring's common
+  mode, vctrl by 1.1 mV, and its load gates coupled more. The buffer's load gates now take
+  vctrl through 10 kΩ and 0.4 pF, and its tails take vbn through 10 kΩ and 0.2 pF. The idle
+  edges show no dip above the ring-rate ripple (kappa bench, tt).
+- **Injected-edge dips of 0.7 to 1.0 mV.** A reference edge injected early sags the mux output's
+  common mode by about 50 mV, and the ring's loads carry that into vctrl, which C2 = 0.4 pF held
+  poorly. The filter now splits its 2.6 pF as C1 = 1.0 pF and C2 = 1.6 pF, with R = 500 Ω for
+  the same 199 MHz ripple pole, and the dip is 0.44 mV (kappa bench, tt).
+
 ## Converters, divider and select
 
 - **Converter too slow in the first draft** (42 to 50 ps). A weak 1-then-3-fin lvt inverter chain
@@ -92,6 +119,52 @@ signoff/pending or below under attempts.
   finished after the bench's 60 minutes (31 CPU minutes each). The runs were cut to 19 reference
   cycles and the limit raised to 85 minutes.
 
+- **Restarting from a snapshot with uic kicked vctrl by 37 mV.** The device models' internal
+  nodes cannot be set by .ic, and under uic they start near zero. Runs from a snapshot now drop
+  uic, so the operating point holds every node at its snapshot voltage and solves the internal
+  nodes. Ring periods then carry on across the restart, and vctrl moves by under 0.02 mV.
+- **The cold start's kick on vctrl changed sign with the new circuits** (27 to 30 mV low after
+  4.75 ns, against 10 mV high before) and is not linear in the start voltage, so no preset
+  correction can take it out. The bench now warms the core up with the PFD held reset and
+  corrects vctrl from the warm run's own errors.
+- **The preset vctrl ran the core's ring fast.** Band and vctrl come from ring-only runs, and the
+  warm runs sat 156 to 182 ps a cycle out, about 16 mV of vctrl. Trial runs from the warm
+  snapshot now find the correction by a secant on the measured error.
+- **A correction moved on vctrl alone left a start step of 1.3 mV**, while vbn and the ring's
+  levels caught up. A second warm run at the corrected vctrl, with the PFD still reset, now ends
+  in the snapshot that the main run starts from.
+- **A correction that acted on part of the first cycle misled the start.** The first compared
+  error was on target, but the next ones were −40 to −48 ps, because the full correction
+  overshot once the whole cycle ran at the new vctrl. The main run now releases the PFD 1 ns
+  after its first reference edge.
+- **Point samples of vctrl cannot resolve 0.1 mV**, because vctrl carries about ±0.5 mV of
+  ring-rate ripple. The start step and the warm runs' drift are averaged over one ring period.
+- **wrdata repeats the stop time**, which the waveform reader rejects. The benches drop rows
+  whose time does not increase.
+- **No fb edge in the preset run at N = 12 (tt) and at every ratio at ss.** From rest the ring
+  waits about 2 ns for the replica's vbn before it starts, about 1 ns later than with the
+  earlier circuits, so the twelfth ring cycle came after the 5.85 ns run ended. The first
+  preset run now lasts one reference period longer.
+- **The reference path was dead for the first nanoseconds of a run from rest**, because its
+  filtered vctrl and vbn start at zero. Runs from rest now preset the filtered vctrl, and the
+  kappa bench presets both.
+
+## Kappa bench
+
+- **vctrl drift on the hold biased κ by 0.1.** vctrl settles by about 1 mV on the hold over a
+  run, which moves the ring period by 0.5% and the next fb edge by up to 15 ps. Each next fb
+  edge is now taken against N of the ring periods measured after the injection.
+- **Parallel bands shared the pump's operating-point decks**, and band 0 failed. The decks carry
+  the band in their names.
+- **Probe too short at ss** (six ring cycles by 2.8 ns). The probe runs to 3.4 ns.
+- **The bench stops at ff, band 4, fast end (open).** In the full sign-off run of commit f68d5cd
+  the first fb edge of the held run came at 2.242 ns, 24 ps after the probe's prediction, and the
+  bench's own check allows an eighth of a ring period (24 ps there), so the run failed and gave no
+  κ at ff. The probe predicts the edge from the idle run's ring period, while the held run starts
+  at the hold level, so the tolerance must cover the ring's settling on the hold.
+- **A reference edge lost at ff, band 7**, where the first fb edge came before the probe pulse
+  ended. Injection now starts at the first fb edge after the pulse.
+
 ## Attempts at missed limits
 
 Each attempt names its run. All are whole-transistor loop runs on the schematic, in the loop bench
@@ -113,6 +186,24 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
   cycles a run, a corner then passes 30 minutes, so the plan's two-run substitute is the route for
   the corners.
 
+### lock_typical and lock_corners, attempt 2
+
+- **What was tried.** The injection fixes above, a warm start from a snapshot of the running core
+  with vctrl corrected from the warm run's own error, 22 compared cycles at a 2 ps maximum step
+  with KLU, and vctrl sampled 0.5 ns before each reference edge.
+- **Figure.** In the full sign-off run of commit f68d5cd on a clean clone (schematic), all three
+  ratios met the lock criterion at tt and at ff, so lock_typical is met. At tt the first compared
+  errors were 10.7, 10.1 and 10.6 ps against the intended 10, the start step on vctrl −0.07 to
+  −0.08 mV, and over the last ten cycles the largest step was 0.06 to 0.09 ps and the spread
+  0.16 to 0.23 ps. At ss N = 14 and 16 locked, but N = 12 (band 1) was still moving from 10 to
+  24 ps, with a spread of 1.10 ps against 1 ps, so locked_n is 2 there.
+- **Cause at ss.** The loop gain fitted to the N = 12 step response is 0.13, under the plan's
+  g_min of 0.14, because the slow end of the low bands has the least Kvco,rel and the filter's
+  capacitors are 20% larger. Its error settles with a root near 0.89, and 22 cycles from a
+  10 ps start are not enough to bring the spread under 1 ps.
+- **Next.** Raise the pump current at the slow corner, or let Icp track Kvco,rel, so that g
+  stays above 0.14.
+
 ### spur, attempt 1
 
 - **Figure.** −26.7 dBc at tt, −27.3 dBc at ss and −21.4 dBc at ff, against at most −35 dBc.
@@ -120,3 +211,40 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
   settled, so the clock's period still moved from cycle to cycle. The static error at the mux in
   those cycles was −9.8 ps at tt.
 - **Next.** Read it again from a settled run, with the trim code from the bench's own search.
+
+### spur, attempt 2
+
+- **Figure.** −33.7 dBc at tt, −35.4 dBc at ss and −27.2 dBc at ff (the same sign-off run, N = 16,
+  last eight of 22 settled cycles).
+- **Cause.** At tt and ss the static error at the mux in those cycles was 5.8 and 7.6 ps,
+  because the trim code comes from a one-edge path measurement rather than from the detector.
+  At ff the static error was only −0.8 ps and the spur is worse, so another periodic error
+  (for example the pump's pulses rippling vctrl through the reference cycle) dominates there.
+- **Next.** Preset the code that the detector's own search finds, and separate the static error's
+  share of the spur from the ripple's at ff.
+
+### kappa_max_abs, attempt 1
+
+- **Figure.** |κ| up to 0.240 at tt (band 6, slow end), with κ from −0.240 to +0.017 over the
+  bands and window ends (kappa bench in the full sign-off run of commit f68d5cd, schematic).
+  Spot checks during design with the bench's own runs gave −0.07 (band 0, slow) and −0.17
+  (band 6, slow) at ss, and −0.06 (band 0, slow) and −0.40 (band 7, fast) at ff. Each value is
+  good to about ±0.1, because the three offsets scatter by about ±3 ps.
+- **Cause.** The delay stages' memory of their last transition gives +0.36 at band 0 and near
+  zero at band 7, while the ring-share device that offsets it pulls harder in the fast bands.
+  The closed loop's fitted κ, 0.09 to 0.17 at tt, does not agree with the open-loop figure.
+- **Next.** Take more offsets a run, so each κ is good to a few hundredths, then switch the ring
+  share by band (wide in bands 0 and 1, off in bands 5 to 7), or let the delay stages settle
+  within half a period.
+
+### vctrl_dip, attempt 1
+
+- **Figure.** 1.28 mV at tt at an injected edge with the pump holding vctrl (kappa bench, same
+  run), against 0.5 mV. The idle edges showed no dip. A development run of the bench before its
+  probe was lengthened gave 0.44 mV, and the closed loop's settled cycles in the same sign-off
+  run dipped by at most 0.10 mV at tt, 0.11 mV at ss and 0.17 mV at ff.
+- **Cause.** Not settled. The bench's baseline is the ripple's trough in the ring cycle that ends
+  0.5 ns before the edge, and on the hold vctrl still settles by about 1 mV over a run, so part of
+  the figure may be that drift rather than a dip.
+- **Next.** Read the dip against a straight line through vctrl on both sides of the edge, as the
+  loop bench does, and hold the held runs long enough for vctrl to settle first.

@@ -154,7 +154,10 @@ loop by the kappa bench. It runs the core at N = 12 with the pump holding vctrl 
 the PFD reset, places three reference edges at offsets of about −15, +15 and −5 ps from the ring's
 own edge, and takes κ as the slope of the next fb edge, less N ring periods measured after the
 injection, against the offset. It also reads vctrl's dips at the reference edges with the pump
-idle and at the injected edges.
+idle and at the injected edges. For its first 0.9 ns the bench holds vctrl at the window end
+through an ideal switch outside the core, so that the starting ring does not kick it, and lets
+go well before the first measured edge. The loop bench needs no such switch, because it starts
+from snapshots.
 
 | Band | κ, fast end | κ, slow end |
 |---|---|---|

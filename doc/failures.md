@@ -165,6 +165,17 @@ signoff/pending or below under attempts.
 - **A reference edge lost at ff, band 7**, where the first fb edge came before the probe pulse
   ended. Injection now starts at the first fb edge after the pulse.
 
+## Sign-off run
+
+- **Ring bench out of time at every corner.** In the full sign-off run of commit f68d5cd the ring
+  deck, one ngspice process, shared the machine with nine loop runs and three kappa sweeps and
+  had not finished its pushing runs after its 45 minutes, so signoff took no ring row from it.
+  Its limit is now 100 minutes, and the kappa rows are judged at tt alone.
+- **Kappa bench out of time at ss** (60 minutes) in the same run, for the same reason. The sweep
+  at ss and ff now runs outside CI with make kappa.
+- **The kappa bench's time was printed as CPU time.** It summed ngspice's analysis time, which is
+  elapsed time and reads 424 minutes under load. The figure is now named analysis_elapsed_min.
+
 ## Attempts at missed limits
 
 Each attempt names its run. All are whole-transistor loop runs on the schematic, in the loop bench

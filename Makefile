@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 PYTHON ?= python3
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa plots clean
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model model-executable model-params logic plots clean
 
 all: build test
 
@@ -34,8 +34,22 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner while designing
-ring ripple divider pump detector loop kappa:
+ring ripple divider pump detector loop kappa model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim_$@_$(CORNER)
+
+# Loop model executable, for runs by hand
+model-executable:
+	mkdir -p build/model
+	verilator --binary -O2 -Wno-fatal -j 2 --top-module mdll_model -Mdir build/model -o Vmdll_model \
+		$(sort $(wildcard model/*.sv)) $(sort $(wildcard rtl/*.sv))
+
+# Loop model parameter files from the model bench's block runs at each corner
+model-params:
+	$(PYTHON) scripts/model_params.py tt ss ff
+
+# Logic bench outside signoff
+logic:
+	$(PYTHON) benches/logic.py
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -14,38 +14,45 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop import driver, pwl  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
+from measure.kappa import held_dips_mv, kappa_slope, realignment_points, worst_kappa  # noqa: E402
 from measure.waveform import Waveform  # noqa: E402
 
-FREF = 250e6
 RATIO = 12
 CORE_FILE = ROOT / "circuits" / "mdll_core.sp"
 BANDS = range(8)
+PARALLEL_RUNS = 3
 
-# hold1, hold0 of each window end, and its tap on the pump's ladder as a share of vdd
-ENDS = {"fast": (1, 1, 1 - 7.334 / 11.667), "slow": (1, 0, 1 - 6.0 / 11.667)}
+# hold1, hold0 of each window end, and the window end below vdd
+ENDS = {"fast": (1, 1, 0.44), "slow": (1, 0, 0.36)}
 
-# Reference offsets from the ring's own edge at the PFD (ps), one a reference cycle
-OFFSETS_PS = (-15.0, 15.0, -5.0)
+# Planned offsets of the injected reference edges from the ring's own edge at the PFD (ps), one a
+# reference cycle. Their order is balanced about the middle one, so a steady drift over the run
+# does not tilt the slope. A last edge at 0 ps fills the window of the fifth point's next fb edge.
+OFFSETS_PS = (10.0, -20.0, 0.0, 20.0, -10.0)
+CLOSING_OFFSET_PS = 0.0
 
-# The next fb edge comes this much before N ring periods after an injected edge, which the
-# placement of the later reference edges allows for (ps).
-INJECTED_OFFSET_PS = -10.0
+# Each reference edge is placed from the one before it, with the next fb edge expected this much
+# before N ring periods after it (ps), so a wrong guess moves every later offset alike.
+INJECTED_OFFSET_PS = -8.0
 
 # The divider leaves reset on this clk rising edge, so fb follows it by the fb gates' delay.
 FIRST_FB_EDGE = 12
 
 RELEASE_NS = 0.1
 PRESET_NS = 0.9
-PROBE_NS = 1.5
-PROBE_HIGH_NS = 0.7
-PROBE_STOP_NS = 3.4
+PATH_PULSE_NS = (0.45, 0.65)
+PROBE_STOPS_NS = (3.0, 4.0)
+PROBE_PERIODS = 3
+EARLIEST_WINDOW_NS = PRESET_NS + 0.5
+SETTLE_CYCLES = 4
 EDGE_PS = 15.0
 MAX_STEP_PS = 2.0
-SETTLE_CYCLES = 4
-BASELINE_NS = 0.5
-DIP_WINDOW_NS = (-0.05, 0.35)
+LEAST_SPREAD_PS = 30.0
+REACH_PS = 20.0
+STOP_AFTER_NS = 0.15
 
 
 @dataclass(frozen=True)
@@ -65,64 +72,50 @@ class Corner:
             raise SystemExit(f"kappa: {missing} is not set; run this bench through signoff") from None
 
 
+@dataclass(frozen=True)
+class Run:
+    log: str
+    cpu_s: float
+    points: int
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or measured nothing."""
 
 
 def simulate(corner, name, body):
-    """Run one deck in the corner's folder and return its log text."""
+    """Run one deck in the corner's folder; returns its log, CPU time and time points."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"* cistern-edge {name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
     print(f"kappa: running {name} at {corner.name}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=corner.folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN|failed!|=\s*failed", line)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'}); see {log}")
-    return text
+    code = os.waitstatus_to_exitcode(status)
+    if code or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {code}'}); see {log}")
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
+    return Run(text, usage.ru_utime + usage.ru_stime, int(points[1]) if points else 0)
 
 
-def cpu_seconds(log):
-    found = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not found:
-        raise SimulationError("a log has no analysis time")
-    return float(found[1])
-
-
-def driver(name, source, output):
-    """Two transistor inverters between a bench source and a block input."""
-    return [
-        f"R{name} {source} {name}_a 200",
-        f"N{name}_n1 {name}_b {name}_a 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}_p1 {name}_b {name}_a vdd vdd pmos_rvt l=20n nfin=3",
-        f"N{name}_n2 {output} {name}_b 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}_p2 {output} {name}_b vdd vdd pmos_rvt l=20n nfin=3",
-        f"C{name}_a {name}_a 0 {{wire_cap}}",
-        f"C{name}_b {name}_b 0 {{wire_cap}}",
-        f"C{name}_out {output} 0 {{wire_cap}}",
-    ]
-
-
-def pwl(points):
-    return " ".join(f"{time:.6f}n {{{level}*vdd}}" for time, level in points)
-
-
-def reference_source(rising_ns, high_ns):
-    """The reference as PWL pulses, each high for its own time."""
+def reference_source(pulses):
+    """The reference as PWL pulses, given as (rising edge, high time) in ns."""
     points = [(0.0, 0)]
-    for edge, high in zip(rising_ns, high_ns):
+    for edge, high in pulses:
         points += [(edge, 0), (edge + EDGE_PS * 1e-3, 1), (edge + high, 1), (edge + high + EDGE_PS * 1e-3, 0)]
     return [f"Vref ref_src 0 PWL({pwl(points)})"]
 
 
-def code_sources(band, hold):
+def code_sources(band, hold, inject):
     """Static codes and enables, each through a source resistance; the PFD is held reset."""
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     levels |= {f"trim{bit}": (64 >> bit) & 1 for bit in range(7)}
-    levels |= {"nsel0": 0, "nsel1": 0, "hold1": hold[0], "hold0": hold[1], "bias_en": 1, "inj_en": 1, "pfd_rst": 1}
+    levels |= {"nsel0": 0, "nsel1": 0, "hold1": hold[0], "hold0": hold[1], "bias_en": 1, "inj_en": int(inject), "pfd_rst": 1}
     lines = []
     for pin, level in levels.items():
         lines += [f"V{pin} {pin}_src 0 {{{level}*vdd}}", f"R{pin} {pin}_src {pin} 1k", f"C{pin} {pin} 0 {{wire_cap}}"]
@@ -135,19 +128,17 @@ def release_source():
     return [f"Vdiv div_src 0 PWL({pwl(points)})"] + driver("drvdiv", "div_src", "div_en")
 
 
-def pump_operating_point(corner, band, hold, level=None):
-    """Node voltages of the pump at rest, with its output at the given level or, without one, where its hold
-    switch puts it."""
+def pump_operating_point(corner, band, hold):
+    """Node voltages of the pump at rest with its output left where its hold puts it."""
     name = f"pump_op_b{band}_{hold[0]}{hold[1]}"
-    output = f"Vout pump_out 0 {level:.6f}" if level is not None else "Rout pump_out 0 1e12"
     lines = ["Vsupply vdd 0 {vdd}", "Vup up 0 0", "Vup_b up_b 0 {vdd}", "Vdn dn 0 0", "Vdn_b dn_b 0 {vdd}",
-             f"Vhold1 hold1 0 {{{hold[0]}*vdd}}", f"Vhold0 hold0 0 {{{hold[1]}*vdd}}", output]
+             f"Vhold1 hold1 0 {{{hold[0]}*vdd}}", f"Vhold0 hold0 0 {{{hold[1]}*vdd}}", "Rout pump_out 0 1e12"]
     lines += [f"Vtrim{bit} trim{bit} 0 {{{(64 >> bit) & 1}*vdd}}" for bit in range(7)]
     lines += ["Xpump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 pump_out vdd 0 charge_pump",
               ".control", "set num_threads=1", "op", "print all", ".endc"]
-    log = simulate(corner, name, "\n".join(lines))
-    found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xpump\.[\w.]+)\s*=\s*(\S+)", log)}
-    if len(found) < 10:
+    log = simulate(corner, name, "\n".join(lines)).log
+    found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xpump\.[\w.]+|pump_out)\s*=\s*(\S+)", log)}
+    if "pump_out" not in found or len(found) < 10:
         raise SimulationError(f"{name}: the operating point printed only {len(found)} pump nodes")
     return found
 
@@ -158,7 +149,7 @@ def replica_operating_point(corner, band, level):
     lines = ["Vsupply vdd 0 {vdd}", f"Vvctrl vctrl 0 {level:.6f}", "Ven en 0 {vdd}"]
     lines += [f"Vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(3)]
     lines += ["Xbias vctrl vbn band0 band1 band2 en vdd 0 replica_bias", ".control", "set num_threads=1", "op", "print all", ".endc"]
-    log = simulate(corner, name, "\n".join(lines))
+    log = simulate(corner, name, "\n".join(lines)).log
     found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xbias\.[\w.]+|vbn)\s*=\s*(\S+)", log)}
     if "vbn" not in found or len(found) < 5:
         raise SimulationError(f"{name}: the operating point printed only {len(found)} replica nodes")
@@ -170,27 +161,28 @@ CORE = ("Xcore ref_in clk_out early band0 band1 band2 trim0 trim1 trim2 trim3 tr
 SAVED = ["xcore.ref_pfd", "xcore.fb", "xcore.clk", "xcore.vctrl", "ref_in", "xcore.xref.ref_clk"]
 
 
-def core_deck(corner, band, hold, level, start, rising_ns, high_ns, stop_ns, wave):
-    """The whole core with its bench around it, vctrl preset to the level and the pump and replica from their own
-    operating points."""
+def core_deck(corner, band, hold, start, pulses, stop_ns, wave, inject):
+    """The whole core with its bench around it, vctrl preset to the hold's own level and the pump and replica
+    from their own operating points."""
+    level = start["pump_out"]
     vectors = " ".join(f"v({name})" for name in SAVED)
-    start = start | {"xref.vbn_ref": start["vbn"]}
-    start = " ".join(f"v(xcore.{node})={value:.6f}" for node, value in start.items())
+    nodes = {node: value for node, value in start.items() if node != "pump_out"} | {"xref.vbn_ref": start["vbn"]}
+    nodes = " ".join(f"v(xcore.{node})={value:.6f}" for node, value in nodes.items())
     lines = [f".include \"{CORE_FILE}\"", "Vsupply vdd 0 {vdd}"]
-    lines += reference_source(rising_ns, high_ns) + driver("drvref", "ref_src", "ref_in")
-    lines += code_sources(band, hold) + release_source()
+    lines += reference_source(pulses) + driver("drvref", "ref_src", "ref_in")
+    lines += code_sources(band, hold, inject) + release_source()
     lines += [CORE, "Cload clk_out 0 20f",
               "Nearly_n early_b early 0 0 nmos_rvt l=20n nfin=2", "Nearly_p early_b early vdd vdd pmos_rvt l=20n nfin=2",
               "Cearly early_b 0 {wire_cap}",
-              # Hold vctrl on the level while the ring and the replica start, which would otherwise kick it by
-              # several mV, then let go well before the first measured edge.
+              # Hold vctrl on the hold's level while the ring and the replica start, which would otherwise kick it
+              # by several mV, then let go well before the first window.
               f"Vpreset preset 0 {level:.6f}",
               f"Vpreset_on preset_on 0 PWL(0 1 {PRESET_NS}n 1 {PRESET_NS + 0.01}n 0)",
               "Spreset xcore.vctrl preset preset_on 0 preset_switch",
               ".model preset_switch sw vt=0.5 vh=0 ron=10 roff=1e14",
               f".ic v(vdd)={corner.vdd:.4f} v(xcore.vctrl)={level:.6f} v(xcore.pump_out)={level:.6f} "
               f"v(xcore.xref.vctrl_ref)={level:.6f} v(xcore.s1p)={corner.vdd:.4f}",
-              f".ic {start}",
+              f".ic {nodes}",
               ".options method=trap klu",
               ".control", "set num_threads=1", "set numdgt=12", f"save {vectors}",
               f"tran 0.5p {stop_ns:.4f}n 0 {MAX_STEP_PS}p uic",
@@ -199,7 +191,7 @@ def core_deck(corner, band, hold, level, start, rising_ns, high_ns, stop_ns, wav
 
 
 def read_wave(path):
-    """wrdata columns as a Waveform; a repeated last time point, which ngspice writes at the stop time, is dropped."""
+    """wrdata columns as a Waveform; rows whose time does not increase, as at the stop time, are dropped."""
     try:
         table = np.loadtxt(path)
     except (OSError, ValueError) as error:
@@ -217,165 +209,181 @@ def rising(wave, node, vdd):
     return crossings(wave.time, wave[node], vdd / 2, "rising")
 
 
-def dips_mv(wave, edges_s, period_s):
-    """vctrl's drop at each edge (mV), below the trough of the ring-rate ripple over the ring cycle that ends
-    0.5 ns before the edge, so the ripple itself is no dip."""
-    found = []
-    for edge in edges_s:
-        cycle = (wave.time >= edge - BASELINE_NS * 1e-9 - period_s) & (wave.time <= edge - BASELINE_NS * 1e-9)
-        if not cycle.any():
-            raise MeasurementError(f"no vctrl samples before the edge at {edge * 1e9:.3f} ns")
-        before = wave["xcore.vctrl"][cycle].min()
-        near = (wave.time >= edge + DIP_WINDOW_NS[0] * 1e-9) & (wave.time <= edge + DIP_WINDOW_NS[1] * 1e-9)
-        if not near.any():
-            raise MeasurementError(f"no vctrl samples near the edge at {edge * 1e9:.3f} ns")
-        found.append((before - wave["xcore.vctrl"][near].min()) * 1e3)
-    return found
-
-
 @dataclass(frozen=True)
 class Probe:
     first_fb_ns: float
     period_ns: float
     path_ns: float
-    dips_mv: tuple
-    cpu_s: float
+    run: Run
 
 
-def probe(corner, band, end):
-    """Idle pump: the ring's period, the reference path's delays and the dips at a reference pulse that the mux does
-    not take. The first fb edge is predicted from the clk edges, which saves the run up to it."""
-    level = ENDS[end][2] * corner.vdd
-    start = pump_operating_point(corner, band, (0, 0), level) | replica_operating_point(corner, band, level)
+def probe(corner, band, end, start):
+    """The held run with injection off: the ring's period, the first fb edge and the reference path's delay.
+
+    It is the same deck as the measured run up to that run's first reference edge, and fb carries the ring's own
+    edge whether the window injects or not, so its figures hold for that run.
+    """
+    hold = ENDS[end][:2]
     name = f"probe_b{band}_{end}"
     wave_path = corner.folder / f"{name}.txt"
-    log = simulate(corner, name, core_deck(corner, band, (0, 0), level, start, [PROBE_NS], [PROBE_HIGH_NS], PROBE_STOP_NS,
-                                           wave_path))
-    wave = read_wave(wave_path)
-    clk = rising(wave, "xcore.clk", corner.vdd)
-    steady = clk[SETTLE_CYCLES:]
-    if steady.size < 3:
-        raise SimulationError(f"{name}: only {clk.size} ring cycles by {PROBE_STOP_NS} ns")
-    period = (steady[-1] - steady[0]) / (steady.size - 1)
+    pulse = [(PATH_PULSE_NS[0], PATH_PULSE_NS[1] - PATH_PULSE_NS[0])]
 
-    # delays of the probe edge to the PFD, and of the fb gates' copy
+    # run longer only where the ring is too slow to give the cycles below, as at the slow end at ss
+    cpu_s, points = 0.0, 0
+    for stop in PROBE_STOPS_NS:
+        run = simulate(corner, name, core_deck(corner, band, hold, start, pulse, stop, wave_path, False))
+        cpu_s, points = cpu_s + run.cpu_s, points + run.points
+        wave = read_wave(wave_path)
+        clk = rising(wave, "xcore.clk", corner.vdd)
+        if clk.size >= 2 * PROBE_PERIODS + 2:
+            break
+    else:
+        raise SimulationError(f"{name}: only {clk.size} ring cycles by {PROBE_STOPS_NS[-1]} ns")
+    run = Run(run.log, cpu_s, points)
+
+    # Take the ring period a few cycles ahead of the probe's end, because it still lengthens while the hold's
+    # level and the replica's vbn settle over the first few ns.
+    last = (clk[-1] - clk[-1 - PROBE_PERIODS]) / PROBE_PERIODS
+    before = (clk[-1 - PROBE_PERIODS] - clk[-1 - 2 * PROBE_PERIODS]) / PROBE_PERIODS
+    period = 2 * last - before
+
+    # delays of the pulse to the PFD, and of the fb gates' copy
     reference = rising(wave, "xcore.ref_pfd", corner.vdd)
-    reference = reference[reference > PROBE_NS * 1e-9]
     converted = rising(wave, "xcore.xref.ref_clk", corner.vdd)
-    converted = converted[converted > PROBE_NS * 1e-9]
-    source = rising(wave, "ref_in", corner.vdd)
-    source = source[source > PROBE_NS * 1e-9]
-    if reference.size == 0 or converted.size == 0 or source.size == 0:
-        raise SimulationError(f"{name}: the probe edge did not reach ref_pfd")
+    if reference.size == 0 or converted.size == 0:
+        raise SimulationError(f"{name}: the pulse did not reach ref_pfd")
     gates = reference[0] - converted[0]
-    first_fb = steady[-1] + (FIRST_FB_EDGE - (clk.size - 1)) * period + gates
 
-    falling = crossings(wave.time, wave["ref_in"], corner.vdd / 2, "falling")
-    dips = dips_mv(wave, [source[0], falling[falling > source[0]][0]], period)
-    return Probe(first_fb * 1e9, period * 1e9, (reference[0] - PROBE_NS * 1e-9) * 1e9, tuple(dips), cpu_seconds(log))
+    # first fb edge, read if the probe reached it
+    fb = rising(wave, "xcore.fb", corner.vdd)
+    fb = fb[fb > PRESET_NS * 1e-9]
+    if fb.size:
+        first_fb = fb[0]
+    else:
+        first_fb = clk[-1] + (FIRST_FB_EDGE - (clk.size - 1)) * last + gates
+    return Probe(first_fb * 1e9, period * 1e9, reference[0] * 1e9 - PATH_PULSE_NS[0], run)
+
+
+def placed_edges(found):
+    """Rising edges of the reference source (ns) for the planned offsets and the closing edge."""
+    if found.first_fb_ns - found.period_ns / 2 < EARLIEST_WINDOW_NS:
+        raise SimulationError(f"the first window opens at {found.first_fb_ns - found.period_ns / 2:.3f} ns, "
+                              f"before {EARLIEST_WINDOW_NS} ns, while vctrl is still preset")
+    at_pfd, own = [], found.first_fb_ns
+    for offset in (*OFFSETS_PS, CLOSING_OFFSET_PS):
+        at_pfd.append(own + offset * 1e-3)
+        own = at_pfd[-1] + RATIO * found.period_ns + INJECTED_OFFSET_PS * 1e-3
+    return np.array(at_pfd) - found.path_ns
 
 
 @dataclass(frozen=True)
 class Realignment:
-    kappa: float
-    errors_ps: tuple
+    kappa: object
+    offsets_ps: tuple
     next_ps: tuple
-    dips_mv: tuple
-    cpu_s: float
+    injected_dips_mv: tuple
+    idle_dips_mv: tuple
+    held_mv: float
+    run: Run
 
 
-def realign(corner, band, end, found):
-    """Held vctrl: reference edges at the chosen offsets, and kappa from the next fb edges."""
-    hold1, hold0, share = ENDS[end]
-    level = share * corner.vdd
-    start = pump_operating_point(corner, band, (hold1, hold0), level) | replica_operating_point(corner, band, level)
+def realign(corner, band, end, start, found):
+    """Held vctrl with injection on: reference edges at the planned offsets, kappa from the next fb edges, and the
+    dips at the injected edges and at the reference's falling edges between windows."""
+    hold = ENDS[end][:2]
     name = f"kappa_b{band}_{end}"
     wave_path = corner.folder / f"{name}.txt"
     cycle = RATIO * found.period_ns
-    offsets = np.array(OFFSETS_PS) * 1e-3
-
-    # start at the first fb edge that comes well after the probe pulse, which a fast ring reaches first
-    first = found.first_fb_ns
-    while first - found.path_ns + offsets[0] < PROBE_NS + PROBE_HIGH_NS + BASELINE_NS:
-        first += cycle
-    fb = first + np.concatenate(([0], np.cumsum(offsets[:-1] + cycle + INJECTED_OFFSET_PS * 1e-3)))
-    rising_ns = fb + offsets - found.path_ns
-    stop = rising_ns[-1] + cycle + found.path_ns + 0.15
-    log = simulate(corner, name, core_deck(corner, band, (hold1, hold0), level, start, [PROBE_NS, *rising_ns],
-                                           [PROBE_HIGH_NS] + [cycle / 2] * len(rising_ns), stop, wave_path))
+    edges = placed_edges(found)
+    pulses = [(PATH_PULSE_NS[0], PATH_PULSE_NS[1] - PATH_PULSE_NS[0])] + [(edge, cycle / 2) for edge in edges]
+    stop = edges[-1] + found.path_ns + STOP_AFTER_NS
+    run = simulate(corner, name, core_deck(corner, band, hold, start, pulses, stop, wave_path, True))
     wave = read_wave(wave_path)
+
+    # injected edges and their fb edges
     reference = rising(wave, "xcore.ref_pfd", corner.vdd)
-    reference = reference[reference > rising_ns[0] * 1e-9]
-    fb_edges = rising(wave, "xcore.fb", corner.vdd)
-    if reference.size < len(OFFSETS_PS) or fb_edges.size < len(OFFSETS_PS) + 1:
-        raise SimulationError(f"{name}: {reference.size} reference and {fb_edges.size} fb edges")
-
-    if abs(fb_edges[0] * 1e9 - found.first_fb_ns) > found.period_ns / 8:
-        raise SimulationError(f"{name}: the first fb edge came at {fb_edges[0] * 1e9:.3f} ns, "
-                              f"not at {found.first_fb_ns:.3f} ns as the probe predicted")
-
-    # pair each reference edge with the fb edges before and after it
-    # vctrl settles by about 1 mV on the hold after the preset lets go, so each next fb edge is taken
-    # against N of the ring periods that follow the injection once its own disturbance has passed.
+    reference = reference[reference > PRESET_NS * 1e-9]
+    fb = rising(wave, "xcore.fb", corner.vdd)
     clk = rising(wave, "xcore.clk", corner.vdd)
-    errors, following = [], []
-    for edge in reference[:len(OFFSETS_PS)]:
-        own = fb_edges[np.argmin(abs(fb_edges - edge))]
-        after = fb_edges[fb_edges > own + cycle * 0.5e-9]
-        if after.size == 0:
-            raise SimulationError(f"{name}: no fb edge after the reference edge at {edge * 1e9:.3f} ns")
-        steady = clk[(clk > edge + SETTLE_CYCLES * found.period_ns * 1e-9) & (clk < after[0])]
-        if steady.size < 4:
-            raise SimulationError(f"{name}: too few ring cycles after the reference edge at {edge * 1e9:.3f} ns")
-        period = (steady[-1] - steady[0]) / (steady.size - 1)
-        errors.append((edge - own) * 1e12)
-        following.append((after[0] - edge - RATIO * period) * 1e12)
-    if np.ptp(errors) < 10:
-        raise MeasurementError(f"{name}: the offsets spread over only {np.ptp(errors):.1f} ps")
-    kappa = np.polyfit(errors, following, 1)[0]
+    if reference.size != edges.size or fb.size != edges.size:
+        raise SimulationError(f"{name}: {reference.size} reference and {fb.size} fb edges, not {edges.size} of each")
+    if abs(fb[0] * 1e9 - found.first_fb_ns) > found.period_ns / 8:
+        raise SimulationError(f"{name}: the first fb edge came at {fb[0] * 1e9:.3f} ns, "
+                              f"not at {found.first_fb_ns:.3f} ns as the probe predicted")
+    offsets, following, periods = realignment_points(reference[:len(OFFSETS_PS)], fb, clk, RATIO, SETTLE_CYCLES)
+    if np.ptp(offsets) < LEAST_SPREAD_PS:
+        raise MeasurementError(f"{name}: the offsets spread over only {np.ptp(offsets):.1f} ps")
+    fit = kappa_slope(offsets, following)
+
+    # dips once vctrl sits on the hold
     source = rising(wave, "ref_in", corner.vdd)
-    source = source[source > rising_ns[0] * 1e-9 - 0.1e-9]
+    injected = source[source > PRESET_NS * 1e-9][:len(OFFSETS_PS)]
     falling = crossings(wave.time, wave["ref_in"], corner.vdd / 2, "falling")
-    falling = falling[falling > source[0]]
-    dips = dips_mv(wave, [*source[:len(OFFSETS_PS)], *falling[:len(OFFSETS_PS) - 1]], found.period_ns * 1e-9)
-    return Realignment(float(kappa), tuple(errors), tuple(following), tuple(dips), cpu_seconds(log))
+    idle = falling[falling > injected[0]][:len(OFFSETS_PS)]
+    period = float(np.mean(periods)) * 1e-12
+    injected_dips = held_dips_mv(wave.time, wave["xcore.vctrl"], injected, period)
+    idle_dips = held_dips_mv(wave.time, wave["xcore.vctrl"], idle, period)
+
+    # hold level against the window end
+    quiet = (wave.time > injected[0] + 1e-9) & (wave.time < injected[-1])
+    held = float(np.mean(wave["xcore.vctrl"][quiet]))
+    return Realignment(fit, tuple(offsets), tuple(following), tuple(injected_dips), tuple(idle_dips),
+                       (held - (corner.vdd - ENDS[end][2])) * 1e3, run)
 
 
-def measure_band(corner, band):
-    results = {}
-    for end in ENDS:
-        found = probe(corner, band, end)
-        results[end] = (found, realign(corner, band, end, found))
-        print(f"kappa: band {band}, {end} end done", file=sys.stderr, flush=True)
-    return results
+def measure_end(corner, band, end):
+    hold = ENDS[end][:2]
+    pump = pump_operating_point(corner, band, hold)
+    start = pump | replica_operating_point(corner, band, pump["pump_out"])
+    found = probe(corner, band, end, start)
+    result = realign(corner, band, end, start, found)
+    print(f"kappa: band {band}, {end} end done", file=sys.stderr, flush=True)
+    return found, result
 
 
 def main():
     corner = Corner.from_environment()
-    runs_at_once = int(os.environ.get("KAPPA_PARALLEL_RUNS", len(BANDS)))
+    runs_at_once = min(3, int(os.environ.get("KAPPA_PARALLEL_RUNS", PARALLEL_RUNS)))
+    cases = [(band, end) for band in BANDS for end in ENDS]
+    # stop at the first failure rather than finish the sweep
     with concurrent.futures.ThreadPoolExecutor(runs_at_once) as pool:
-        runs = dict(zip(BANDS, pool.map(lambda band: measure_band(corner, band), BANDS)))
+        futures = {pool.submit(measure_end, corner, *case): case for case in cases}
+        try:
+            done = {futures[future]: future.result() for future in concurrent.futures.as_completed(futures)}
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+    results = {case: done[case] for case in cases}
 
-    # kappa of every band and window end, with the points it was fitted to
-    worst, idle_dips, injected_dips, cpu = 0.0, [], [], 0.0
-    for band, results in runs.items():
-        for end, (found, result) in results.items():
-            points = ", ".join(f"{error:+.1f} ps -> {after:+.1f} ps" for error, after in zip(result.errors_ps, result.next_ps))
-            print(f"kappa: band {band}, {end} end: period {found.period_ns * 1e3:.2f} ps, "
-                  f"offset -> next fb less N periods: {points}",
-                  file=sys.stderr)
-            print(f"kappa_b{band}_{end} = {result.kappa:.4f}")
-            worst = max(worst, abs(result.kappa))
-            idle_dips += found.dips_mv
-            injected_dips += result.dips_mv
-            cpu += found.cpu_s + result.cpu_s
-    print(f"kappa_max_abs = {worst:.4f}")
+    # kappa of every band and window end, with its points
+    slopes, idle_dips, injected_dips, cpu, points, steepest = {}, [], [], 0.0, 0, 0.0
+    for (band, end), (found, result) in results.items():
+        pairs = ", ".join(f"{offset:+.1f} -> {after:+.2f}" for offset, after in zip(result.offsets_ps, result.next_ps))
+        print(f"kappa: band {band}, {end} end: period {found.period_ns * 1e3:.2f} ps, held {result.held_mv:+.2f} mV "
+              f"from the window end, offset -> next fb less N periods (ps): {pairs}, "
+              f"fit residual {result.kappa.residual_ps:.2f} ps", file=sys.stderr)
+        print(f"kappa_b{band}_{end} = {result.kappa.kappa:.4f}")
+        print(f"kappa_b{band}_{end}_se = {result.kappa.standard_error:.4f}")
+        print(f"kappa_b{band}_{end}_bend_per_ps = {result.kappa.curvature:.5f}")
+        print(f"kappa_b{band}_{end}_bend_se_per_ps = {result.kappa.curvature_error:.5f}")
+        steepest = max(steepest, result.kappa.steepest(REACH_PS))
+        slopes[(band, end)] = result.kappa
+        idle_dips += result.idle_dips_mv
+        injected_dips += result.injected_dips_mv
+        cpu += found.run.cpu_s + result.run.cpu_s
+        points += found.run.points + result.run.points
+    (band, end), worst = worst_kappa(slopes)
+    print(f"kappa: worst |kappa| at band {band}, {end} end: {worst.kappa:+.4f} +/- {worst.standard_error:.4f}",
+          file=sys.stderr)
+    print(f"kappa_max_abs = {abs(worst.kappa):.4f}")
+    print(f"kappa_steepest_abs = {steepest:.4f}")
 
-    # dips at the idle pulse and at the held runs' edges, the injected ones among them
+    # dips below a straight line across each edge on the hold
     print(f"vctrl_dip_idle_mv = {max(idle_dips):.4f}")
     print(f"vctrl_dip_injected_mv = {max(injected_dips):.4f}")
     print(f"vctrl_dip_mv = {max(idle_dips + injected_dips):.4f}")
-    print(f"analysis_elapsed_min = {cpu / 60:.2f}")
+    print(f"analysis_cpu_min = {cpu / 60:.2f}")
+    print(f"transient_points = {points}")
 
 
 if __name__ == "__main__":

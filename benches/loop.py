@@ -19,7 +19,7 @@ from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.lock import cycle_inputs, judge_lock  # noqa: E402
-from measure.recurrence import filter_share, fit_loop  # noqa: E402
+from measure.recurrence import filter_share, fit_loop, model_error_pct  # noqa: E402
 from measure.spur import reference_spur  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
@@ -894,6 +894,49 @@ def report(corner, ratio, outcome, share_a):
     return verdict
 
 
+def model_blocks(corner, frequencies):
+    """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies."""
+    import blocks
+    return blocks.measure(corner, frequencies)
+
+
+def compare_model(corner, outcome, share_a, block_runs):
+    """The loop model's step response at the transistors' band and trim code, against theirs.
+
+    Both sequences are taken less their error at lock: the transistors' less the cycle before the
+    step, the model's less its settled error. Without a model, model_error_pct stays unprinted and
+    its row fails.
+    """
+    import blocks
+    import model
+    from measure.model_run import parse_figures, step_errors
+
+    # blocks imports this file as a module of its own, so its SimulationError is another class
+    try:
+        errors, _ = step_response(corner, outcome.step, share_a)
+        transistors = errors[1:] - errors[0]
+        values, cost, notes = block_runs.result()
+        for run, cpu in cost.runs.items():
+            print(f"model_block_{run}_cpu_s = {cpu:.1f}")
+        print(f"model_kappa = {values['kappa']:.4f}")
+        params = corner.folder / "model_params.txt"
+        model.write_measured(corner, values, notes, params)
+        executable = model.build_model(corner.folder)
+        text = model.run_model(executable, params, corner.folder, f"model_step_n{STEP_RATIO}", scenario="step",
+                               ratio=STEP_RATIO, band=outcome.setup.band, trim=outcome.setup.trim)
+        settled = parse_figures(text, ["settled_error_ps"])["settled_error_ps"]
+        predicted = np.array(step_errors(text, transistors.size)) - settled
+        difference = model_error_pct(predicted, transistors, 0, transistors.size - 1)
+    except (blocks.SimulationError, blocks.kappa.SimulationError, SimulationError, MeasurementError,
+            model.ModelError) as error:
+        print(f"loop: no model comparison: {error}")
+        return
+    for index, (ours, theirs) in enumerate(zip(transistors, predicted)):
+        print(f"n{STEP_RATIO}_step_transistor_e{index:02d}_ps = {ours:.3f}")
+        print(f"n{STEP_RATIO}_step_model_e{index:02d}_ps = {theirs:.3f}")
+    print(f"model_error_pct = {difference:.2f}")
+
+
 def main():
     corner = Corner.from_environment()
     parameters = header_parameters(corner.header.read_text())
@@ -903,6 +946,9 @@ def main():
     settings, frequencies = preset(corner)
     nodes = list_nodes(corner, settings[RATIOS[-1]])
 
+    # start the model's block runs beside the loop runs, which take far longer
+    blocks_pool = concurrent.futures.ThreadPoolExecutor(1)
+    block_runs = blocks_pool.submit(model_blocks, corner, frequencies)
     with concurrent.futures.ThreadPoolExecutor(len(RATIOS)) as pool:
         futures = {ratio: pool.submit(settle, corner, settings[ratio], frequencies, nodes) for ratio in RATIOS}
     failed = []
@@ -934,6 +980,11 @@ def main():
             print(f"loop: no spur, as the N = 16 output is not locked: {error}")
         else:
             print(f"spur_dbc = {spur.spur_dbc:.2f}")
+
+    # the model against the N = 16 step; without it model_error_pct stays unprinted and its row fails
+    if STEP_RATIO in outcomes and outcomes[STEP_RATIO].step is not None:
+        compare_model(corner, outcomes[STEP_RATIO], share_a, block_runs)
+    blocks_pool.shutdown()
     if failed:
         raise SimulationError(f"N = {', '.join(map(str, failed))} did not run to the end")
 

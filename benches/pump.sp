@@ -3,7 +3,7 @@
 .include ../circuits/charge_pump.sp
 .include ../circuits/loop_filter.sp
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15
+* vdd, res_scale, cap_scale and wire_cap come from the corner's header, so the deck sets none of them
 
 * run settings, changed between analyses by the control block
 .param tref=1n tfb=1n period=4n win=0.40 rforce=1m rst_end=0.1n

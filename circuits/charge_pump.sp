@@ -1,19 +1,15 @@
 * Current-steering charge pump with trimmed up current
 .subckt charge_pump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 out vdd vss
 
-* set the down current with a weak-inversion beta multiplier
-* Its current, n*UT*ln(8)/Rbias, rises with temperature, which offsets the larger
-* filter capacitors of the slow corner. Rbias alone sets the nominal (Idn = 4x, 40 uA).
-Nbias vbp vbp vdd vdd pmos_lvt l=40n nfin=2 $ mirror reference, 1/4 of the down source
-Nbm_p vbm vbp vdd vdd pmos_lvt l=40n nfin=2 $ copy of the reference
-Nbm_1 vbm vbm vss vss nmos_lvt l=20n nfin=16 $ weak inversion at 10 uA
-Nbm_8 vbp vbm bm_src vss nmos_lvt l=20n nfin=128 $ 8x the unit, ln(8) across Rbias
-Rbias bm_src vss {6k*res_scale}
-
-* start the multiplier
-Nst_sense st_b vbp vdd vdd pmos_lvt l=40n nfin=1 $ pulls st_b to vdd once current flows
-Rst st_b vss {1Meg*res_scale}
-Nst_kick vbm st_b vdd vdd pmos_lvt l=40n nfin=1 $ injects into vbm until then
+* set the down current
+* A weak-inversion source with its gate at a fixed share of vdd sets the reference. Its current
+* rises about 2.5 times at the hot ss corner and falls by about a tenth at the cold ff corner,
+* which offsets the larger filter capacitors and the lower ring gain of ss. The generator has no
+* zero-current state, so no start-up path is needed.
+Nbias vbp vbp vdd vdd pmos_lvt l=40n nfin=4 $ mirror reference, 1/4 of the down source
+Ngen vgen tapgen vdd vdd pmos_lvt l=40n nfin=52 $ weak inversion at 0.26 vdd, about 2.5 uA at tt
+Ngen_d vgen vgen vss vss nmos_lvt l=40n nfin=8 $ mirror diode, weak inversion
+Ngen_m vbp vgen vss vss nmos_lvt l=40n nfin=24 $ 3x the generator into the reference
 
 * decode the hold code
 Nrun_p1 run_s hold0 vdd vdd pmos_lvt l=20n nfin=1 $ static logic, minimum
@@ -36,7 +32,7 @@ Ngup_tp gup run_b vgn vdd pmos_lvt l=20n nfin=1 $ passes a DC bias only
 Ngup_off gup run_b vss vss nmos_lvt l=20n nfin=1 $ parks the up source off
 
 * down source, steered into out or the dummy node
-Ndn_src dn_src gdn vdd vdd pmos_lvt l=40n nfin=8 $ 4x the reference
+Ndn_src dn_src gdn vdd vdd pmos_lvt l=40n nfin=16 $ 4x the reference
 Ndn_out out dn_b dn_src vdd pmos_lvt l=20n nfin=12 $ switch, about 30 mV drop
 Ndn_dum dummy dn dn_src vdd pmos_lvt l=20n nfin=12 $ copy of the out switch
 
@@ -66,14 +62,14 @@ Nup_out out up up_src vss nmos_lvt l=20n nfin=12 $ switch, about 15 mV drop at t
 Nup_dum dummy up_b up_src vss nmos_lvt l=20n nfin=12 $ copy of the out switch
 
 * replica branch at Idn/2
-Nrp_src rp_src vbp vdd vdd pmos_lvt l=40n nfin=4 $ half the down source
+Nrp_src rp_src vbp vdd vdd pmos_lvt l=40n nfin=8 $ half the down source
 Nrp_sw replica vss rp_src vdd pmos_lvt l=20n nfin=6 $ half the down switch
 Nrn_sw replica vdd rn_mid vss nmos_lvt l=20n nfin=6 $ half the up switch
 Nrn_w rn_mid vdd rn_src vss nmos_lvt l=20n nfin=11 $ trim switch density of the base
 Nrn_src rn_src vgn vss vss nmos_rvt l=20n nfin=84 $ 168 fins per Idn, halved
 
 * servo amplifier, forces the replica node to vctrl
-Nsv_tail sv_tail vbp vdd vdd pmos_lvt l=100n nfin=1 $ long tail, low gm for a slow loop
+Nsv_tail sv_tail vbp vdd vdd pmos_lvt l=100n nfin=2 $ long tail, low gm for a slow loop
 Nsv_in sv_a replica sv_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
 Nsv_fb vgn out sv_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
 Nsv_ld sv_a sv_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
@@ -81,7 +77,7 @@ Nsv_lo vgn sv_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
 Csv vgn vss {2p*cap_scale}
 
 * dummy node buffer at vctrl
-Nbf_tail bf_tail vbp vdd vdd pmos_lvt l=40n nfin=10 $ sinks the whole down current
+Nbf_tail bf_tail vbp vdd vdd pmos_lvt l=40n nfin=20 $ sinks the whole down current
 Nbf_in bf_a out bf_tail vdd pmos_slvt l=20n nfin=6 $ input pair, headroom at vctrl
 Nbf_fb dummy dummy bf_tail vdd pmos_slvt l=20n nfin=6 $ input pair, headroom at vctrl
 Nbf_ld bf_a bf_a vss vss nmos_lvt l=20n nfin=3 $ mirror load
@@ -89,9 +85,11 @@ Nbf_lo dummy bf_a vss vss nmos_lvt l=20n nfin=3 $ mirror load
 Cdummy dummy vss {200f*cap_scale}
 
 * hold and clamp levels
-* Taps sit at vdd-0.334, -0.36, -0.40, -0.44 and -0.466 V at 0.7 V, about 60 uA.
+* Taps sit at vdd-0.334, -0.36, -0.40, -0.44 and -0.466 V at 0.7 V, about 60 uA. tapgen, at
+* vdd-0.182 V, biases the current generator.
 * The clamp taps are 4 mV inside the 30 mV limits to leave room for the clamp's own error.
-Rtap33 vdd tap33 {5.567k*res_scale}
+Rtapgen vdd tapgen {3.033k*res_scale}
+Rtap33 tapgen tap33 {2.534k*res_scale}
 Rtap36 tap33 tap36 {0.433k*res_scale}
 Rtap40 tap36 tap40 {0.667k*res_scale}
 Rtap44 tap40 tap44 {0.667k*res_scale}
@@ -114,7 +112,7 @@ Nhold_p out run hold_level vdd pmos_lvt l=20n nfin=8 $ settles within 100 ns on 
 
 * fast-end clamp, sources current when vctrl falls below tap47
 * An NMOS pair lets the follower gate swing to vdd, so the follower can source the largest up current.
-Nbn_ref vbn vbp vdd vdd pmos_lvt l=100n nfin=1 $ bias only
+Nbn_ref vbn vbp vdd vdd pmos_lvt l=100n nfin=2 $ bias only
 Nbn vbn vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
 Ncl_tail cl_tail vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
 Ncl_in cl_a tap47 cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
@@ -124,18 +122,17 @@ Ncl_lo cl_gate cl_a vdd vdd pmos_lvt l=40n nfin=1 $ mirror load
 Ncl_src vdd cl_gate out vss nmos_slvt l=20n nfin=8 $ follower, sources the largest up current against body effect
 
 * slow-end clamp, sinks current when vctrl rises above tap33
-Nch_tail ch_tail vbp vdd vdd pmos_lvt l=100n nfin=1 $ bias only
+Nch_tail ch_tail vbp vdd vdd pmos_lvt l=100n nfin=2 $ bias only
 Nch_in ch_a out ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
 Nch_fb ch_gate tap33 ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
 Nch_ld ch_a ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
 Nch_lo ch_gate ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
-Nch_snk out ch_gate vss vss nmos_rvt l=20n nfin=6 $ sinks the down current from a low gate, low leakage
+Nch_snk out ch_gate vss vss nmos_rvt l=20n nfin=12 $ sinks the down current of ss from a low gate, low leakage
 
 * wire load
 Cwvbp vbp vss {wire_cap}
-Cwvbm vbm vss {wire_cap}
-Cwbm_src bm_src vss {wire_cap}
-Cwst_b st_b vss {wire_cap}
+Cwvgen vgen vss {wire_cap}
+Cwtapgen tapgen vss {wire_cap}
 Cwrun run vss {wire_cap}
 Cwrun_s run_s vss {wire_cap}
 Cwrun_b run_b vss {wire_cap}

@@ -40,8 +40,8 @@ it waits for, which is listed in signoff/pending until it exists.
      - The control window lies on the low-gain end. C1 and Icp are set from the measured Kvco,rel
        so that g stays between 0.14 and 0.5.
      - Ring bench (kvco at both window ends of every band and corner) and the loop-gain table of
-       the design notes. With g taken on C1 + C2, g runs from 0.13 at ss to 0.49 at ff, and the
-       miss at ss is listed in signoff/pending. The loop bench fits g and κ to its step response
+       the design notes. With g taken on C1 + C2 and the pump's reference following temperature,
+       g runs from 0.14 to 0.37 over the corners, except near code 0 where the up current sets it. The loop bench fits g and κ to its step response
        with the injected loop's recurrence (L6).
    * - R4
      - A lock test of ±5 ps at the PFD fails a correct loop, because the trim holds a deliberate
@@ -57,13 +57,15 @@ it waits for, which is listed in signoff/pending until it exists.
        false error 2.
      - serious
      - Every wait is sized for g_min = 0.14.
-     - *Planned*: logic bench on the model at g_min.
+     - Logic bench: trim at g_min with the decision's balance at codes 32, 64 and 96 ends within
+       one code, with no error 2, inside 3 µs.
    * - R6
      - The loop closed with the divider at a random phase, so the reference missed the select
        window in most closures.
      - serious
      - div_en is released on a reference edge.
-     - *Planned*: logic and model bench cases closing at ±T/2 and ±0.9T.
+     - Logic bench: closures at ±T/2 and ±0.9T at g_min and g_max lock within 3 µs. The model
+       bench takes lock_time as the worst of N = 12, 14, 16 and closures of 0, ±T/2 and ±0.9T.
    * - R7
      - Nothing bounded vctrl. At the rail the ring outran the divider, which dropped counts and held
        vctrl at the rail.
@@ -78,7 +80,8 @@ it waits for, which is listed in signoff/pending until it exists.
        reaches it, so error 1 is false or never raised.
      - serious
      - A search ending on band 0 fast or band 7 slow counts once more at that end of the window.
-     - *Planned*: logic bench with band edges at 0.99 and 1.01 of the target.
+     - Logic bench: band 0's bottom at 0.99 and band 7's top at 1.01 of the target lock, and at
+       1.01 and 0.99 raise error 1. The logic fault that skips this check is caught by it.
    * - R9
      - The band plan's numbers disagreed, and a 25% spread left band 7 under 4.0 GHz at ss.
      - serious
@@ -99,12 +102,14 @@ it waits for, which is listed in signoff/pending until it exists.
      - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
      - moderate
      - The pclk-domain loss flag resets the sequencer at once.
-     - *Planned*: logic bench with ref_clk stopped while locked.
+     - Logic bench: ref_clk stopped while locked gives locked low, hold at mid-window and error 3
+       at the loss flag, and lock again once the reference returns.
    * - R12
      - An exact fb/ref count comparison reads W−1, W or W+1 at random and raises a false error 4.
      - moderate
      - Counts sampled on the falling edge of ref_clk, with one count of tolerance.
-     - *Planned*: logic bench with fb_clk jittered ±3 ps over 10\ :sup:`4` windows.
+     - Logic bench: fb jittered ±3 ps over 10\ :sup:`4` windows raises no error 4, and a slip of
+       two fb counts in a window raises it. One count is inside the tolerance by design.
    * - R13
      - fb_clk can reach 625 MHz at ff, past a 2.0 ns constraint.
      - moderate
@@ -116,8 +121,8 @@ it waits for, which is listed in signoff/pending until it exists.
      - moderate
      - Ripple pole 150 to 250 MHz, lock check 0.2 µs, last band count over 64 cycles, hold high
        from reset.
-     - Loop filter values (pole given in the loop design note). *Planned*: model lock time and the
-       logic reset test.
+     - Loop filter values (pole given in the loop design note), the model bench's lock_time, and
+       the Icarus reset test (no unknown output, hold at mid-window from reset).
    * - S1
      - With no PFD reset, closing the loop leaves UP set by the lone reference edge that restarts
        the divider. vctrl runs to the fast clamp, fb gains a whole reference cycle, and the count
@@ -126,16 +131,16 @@ it waits for, which is listed in signoff/pending until it exists.
      - The PFD has a reset input (rst), held with hold until just after the reference edge that
        restarts the divider.
      - Circuit: pfd with rst. The loop bench holds rst until just after the reference edge that
-       releases the divider. *Planned*: the sequencer's release of rst in the logic bench and the
-       model's closure case.
+       releases the divider. The sequencer releases pfd_rst after the first reference edge that
+       follows the divider's restart, exercised by every lock case of the logic bench.
    * - S2
      - The logic could not hold vctrl at a window end, so the end-of-window count of R8 read at
        mid-window and a good fast part reported error 1 at N = 12.
      - serious
      - hold becomes a two-bit code (run, middle, slow end, fast end) in the pump, the logic and the
        model.
-     - Circuit: charge_pump with hold1..hold0, levels printed by the pump bench. *Planned*: the
-       logic and model benches.
+     - Circuit: charge_pump with hold1..hold0, levels printed by the pump bench. The logic drives
+       the two-bit hold, and the logic bench's window-end cases use it.
    * - S3
      - The supply-jitter row could pass on static pushing while a 20 MHz ripple, only partly
        corrected by the replica amplifier, exceeds the limit.
@@ -187,8 +192,9 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - g and κ are fitted together with the recurrence of the Loop dynamics section.
        model_error_pct compares six cycles after the step.
-     - Unit tests of the fit on series of known g, κ and a. *Planned*: the model and the
-       model_agreement row.
+     - Unit tests of the fit on series of known g, κ and a. The loop model carries g and κ, and
+       the loop bench prints model_error_pct against the N = 16 step (missed, listed in
+       signoff/pending).
    * - L7
      - The static error at the mux was about −10 ps with a code from a one-edge path measurement,
        and the spur was read from unsettled cycles.

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# Model bench: block runs, then the loop model
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+from loop import T_REF, Corner, SimulationError  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
+from measure.model_run import ModelRunError, parse_figures, worst  # noqa: E402
+from measure.params import KEYS, TEXT_KEYS, write_params  # noqa: E402
+
+RATIOS = (12, 14, 16)
+CLOSURES_PS = (0.0, T_REF * 0.5e12, -T_REF * 0.5e12, T_REF * 0.9e12, -T_REF * 0.9e12)
+SEED = 1
+MAX_US = 20.0
+RIPPLE_MV = 10.0
+RIPPLE_HZ = 20e6
+MODEL_TOP = "mdll_model"
+
+
+class ModelError(RuntimeError):
+    """A model that cannot be built or run."""
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build_model(folder):
+    """Build the loop model with Verilator into the bench's folder; returns the executable."""
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.parent.name == "model" for path in sources):
+        raise ModelError("model/ holds no SystemVerilog, so the loop model cannot be built")
+    build = folder / "model_build"
+    command = ["verilator", "--binary", "-O2", "-Wno-fatal", "--top-module", MODEL_TOP, "-Mdir", str(build),
+               "-o", f"V{MODEL_TOP}", *map(str, sources)]
+    log = folder / "model_build.log"
+    progress(f"building the loop model ({len(sources)} sources)")
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    executable = build / f"V{MODEL_TOP}"
+    if done.returncode or not executable.exists():
+        raise ModelError(f"Verilator failed (exit {done.returncode}); see {log}")
+    return executable
+
+
+def run_model(executable, params, folder, name, **plusargs):
+    """One run of the loop model; returns its output text, which is kept as a log."""
+    arguments = [str(executable), f"+params={Path(params).resolve()}", f"+seed={SEED}"]
+    arguments += [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(" ".join(arguments) + "\n" + done.stdout + done.stderr)
+    if done.returncode:
+        raise ModelError(f"{name}: the model exited with {done.returncode}; see {folder / f'{name}.log'}")
+    return done.stdout
+
+
+def closure_label(closure_ps):
+    return f"c{'m' if closure_ps < 0 else 'p' if closure_ps > 0 else ''}{abs(closure_ps):.0f}"
+
+
+def lock_runs(executable, params, folder):
+    """Lock at every N and closure phase; returns the (run, lock time) pairs and the runs that failed."""
+    results, failed = [], []
+    for ratio in RATIOS:
+        for closure in CLOSURES_PS:
+            name = f"lock_n{ratio}_{closure_label(closure)}"
+            try:
+                text = run_model(executable, params, folder, name, scenario="lock", ratio=ratio, closure_ps=f"{closure:.1f}",
+                                 max_us=MAX_US)
+                figures = parse_figures(text, ["locked", "lock_time_us", "error_code", "band", "trim", "g_estimate"], name)
+            except (ModelError, ModelRunError) as error:
+                failed.append(f"{name}: {error}")
+                continue
+            if figures["locked"] != 1:
+                failed.append(f"{name}: no lock within {MAX_US:g} us (error code {figures['error_code']:.0f})")
+                continue
+            progress(f"{name}: locked in {figures['lock_time_us']:.3f} us, band {figures['band']:.0f}, "
+                     f"trim {figures['trim']:.0f}, g {figures['g_estimate']:.3f}")
+            print(f"{name}_us = {figures['lock_time_us']:.4f}")
+            print(f"{name}_g_estimate = {figures['g_estimate']:.4f}")
+            results.append((name, figures["lock_time_us"]))
+    return results, failed
+
+
+def ripple_runs(executable, params, folder):
+    results, failed = [], []
+    for ratio in RATIOS:
+        name = f"ripple_n{ratio}"
+        try:
+            text = run_model(executable, params, folder, name, scenario="ripple", ratio=ratio, ripple_mv=RIPPLE_MV,
+                             ripple_hz=f"{RIPPLE_HZ:.6g}", max_us=MAX_US)
+            jitter = parse_figures(text, ["supply_jitter_ps"], name)["supply_jitter_ps"]
+        except (ModelError, ModelRunError) as error:
+            failed.append(f"{name}: {error}")
+            continue
+        progress(f"{name}: {jitter:.3f} ps peak-to-peak")
+        print(f"{name}_ps = {jitter:.4f}")
+        results.append((name, jitter))
+    return results, failed
+
+
+def write_measured(corner, values, notes, path):
+    comments = [f"Loop model parameters at {corner.name}, written by benches/model.py from the block runs of benches/blocks.py",
+                "(ring, pump, levels, pushing, buffer, detector and kappa runs on the schematic, filter from the netlist).",
+                f"kappa, the dip and the path offset: band {notes['kappa_band']}, vctrl held at mid-window, "
+                f"offsets {notes['kappa_points']}."]
+    write_params(path, values, comments)
+
+
+def main():
+    try:
+        corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
+                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
+    except KeyError as missing:
+        raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
+    start = cpu_seconds()
+
+    # measure the blocks and write the parameter file
+    progress(f"block runs at {corner.name}")
+    values, cost, notes = blocks.measure(corner)
+    for run, cpu in cost.runs.items():
+        print(f"block_{run}_cpu_s = {cpu:.1f}")
+    print(f"block_cpu_s = {cpu_seconds() - start:.1f}")
+    for key in KEYS:
+        if key not in TEXT_KEYS:
+            print(f"{key} = {values[key]:.6g}")
+    print(f"kappa_band = {notes['kappa_band']}")
+    print(f"kappa_offset_max_ps = {notes['kappa_offset_max_ps']:.2f}")
+    progress(f"kappa points: {notes['kappa_points']}")
+    params = corner.folder / "params.txt"
+    write_measured(corner, values, notes, params)
+    progress(f"wrote {params}")
+
+    # build and run the model
+    executable = build_model(corner.folder)
+    locks, lock_failures = lock_runs(executable, params, corner.folder)
+    ripples, ripple_failures = ripple_runs(executable, params, corner.folder)
+    if not lock_failures:
+        name, value = worst(locks)
+        print(f"lock_time_us = {value:.4f}")
+        progress(f"worst lock time from {name}")
+    if not ripple_failures:
+        name, value = worst(ripples)
+        print(f"supply_jitter_ps = {value:.4f}")
+        progress(f"worst supply jitter from {name}")
+    print(f"model_bench_cpu_s = {cpu_seconds() - start:.1f}")
+    failures = lock_failures + ripple_failures
+    if failures:
+        raise ModelError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, ModelError) as error:
+        sys.exit(f"model: {error}")

@@ -97,9 +97,20 @@ in signoff/pending. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 While designing, run one bench at one corner:
 
 ```
-make ring CORNER=tt      # also divider, ripple, pump, detector, kappa and loop
+make ring CORNER=tt      # also divider, ripple, pump, detector, kappa, model and loop
+make logic               # the logic bench and the Icarus reset test, no corner
+make model-params        # model/params/{tt,ss,ff}.txt from the model bench's block runs
+make model-executable    # build/model/Vmdll_model, the loop model around mdll_ctrl, for runs by hand
 make plots               # doc/tuning_tt.png from its own runs, doc/lock_n16.png from the last loop run at tt
 ```
+
+The calibration logic, mdll_ctrl, is synthesisable SystemVerilog under rtl/, with its operation,
+ports and registers in doc/logic.md. The loop model under model/ wires real-number models of every
+block around it (doc/model.md). The model bench measures the model's parameters from short
+transistor block runs at its corner and then runs the model from enable to lock and under supply
+ripple (doc/model_bench.md). The logic bench runs the logic's cases on the model with the
+committed parameter sets in model/params/, which scripts/model_params.py writes from the model
+bench's block runs. Verilator 5 and Icarus Verilog 13 come with the machine.
 
 A full sign-off run is well over the half hour aimed at, because each whole-loop chain (presets,
 warm runs, trials and a main run of about 24 CPU-minutes) takes about 46 CPU-minutes, nine of
@@ -113,11 +124,13 @@ with pip by .ci/run and by `make setup`.
 | Path | Contents |
 |---|---|
 | circuits/ | One subcircuit a block, and mdll_core.sp, which connects them |
-| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, and the kappa and loop bench scripts |
-| measure/ | Edge, lock, spur, pushing, dip and loop-recurrence measurements that the benches use |
-| scripts/ | Netlist rules (check_netlists.py) and the plots |
+| rtl/ | The calibration logic mdll_ctrl in SystemVerilog |
+| model/ | Real-number models of the blocks, the loop model, and its parameter sets at tt, ss and ff |
+| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, loop and logic bench scripts, and the logic's testbenches |
+| measure/ | Edge, lock, spur, pushing, dip, loop-recurrence and parameter-file measurements that the benches use |
+| scripts/ | Netlist rules (check_netlists.py), the model's parameter generator, the results table and the plots |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests, with their inputs in tests/cases/ |
+| tests/ | Unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Design notes, design review, failures and plots |
 
 doc/design.md describes the blocks and the changes from the plan, doc/design_review.rst the review

@@ -92,6 +92,13 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
   the lag at 10 MHz is 4.1°.
 - **Hold levels follow vdd.** The hold and clamp ladder divides vdd, so at ss and ff its taps sit
   up to 19 mV from the vdd-referred window. A tracking reference was not built.
+- **Pump reference that follows temperature.** The down current comes from a weak-inversion
+  generator rather than a beta multiplier, so it rises at the hot slow corner and the loop gain
+  stays inside the plan's bounds at every sign-off corner (see Loop gain below).
+- **Logic ports.** mdll_ctrl drives the two-bit hold and the PFD's reset input that the core
+  has, and has no det_en, because the detector is clocked by det_win, which opens only with
+  injection on. Its operation and registers are in the logic's user guide (Calibration and lock
+  logic).
 
 ## Block bench figures
 
@@ -110,12 +117,12 @@ headers before the control window moved).
 | Pushing under 10 mV at 20 MHz (%/%) | 0.027 | | | ripple bench, make ripple CORNER=tt |
 | Ring and replica power, band 7 mid-window (mW) | 0.60 | | | ripple bench, make ripple CORNER=tt |
 | Highest divider input counted right (GHz) | 8.5 | | | divider bench, make divider CORNER=tt (top step of the sweep) |
-| Pump down current (µA) | 39.9 | 38.7 | 47.2 | pump bench |
-| Up/down ratio at codes 0, 64, 127 | 0.705, 1.080, 1.446 | 0.707, 1.081, 1.444 | 0.704, 1.079, 1.445 | pump bench |
-| Up/down drift over the window at code 64 (%) | 0.02 | 0.70 | 0.04 | pump bench (ss and ff on the earlier window) |
-| PFD reset delay (ps) | 57.5 | 79.1 | 45.0 | pump bench |
+| Pump down current (µA) | 31.5 | 78.5 | 27.9 | pump bench, weak-inversion reference |
+| Up/down ratio at codes 0, 64, 127 | 0.704, 1.080, 1.448 | 0.716, 1.081, 1.419 | 0.703, 1.080, 1.450 | pump bench |
+| Up/down drift over the window at code 64 (%) | 0.02 | 1.08 | 0.02 | pump bench |
+| PFD reset delay (ps) | 57.4 | 78.9 | 45.0 | pump bench |
 | Held vctrl at mid, slow end, fast end (V below vdd) | 0.400, 0.360, 0.440 | | | pump bench |
-| Clamps, fast and slow (V below vdd) | 0.468, 0.329 | | | pump bench |
+| Clamps, fast and slow (V below vdd) | 0.468, 0.331 | 0.467, 0.305 | 0.490, 0.349 | pump bench |
 | Detector offset (ps) | −0.005 | −0.015 | −0.005 | detector bench |
 | Output buffer duty cycle (%) and rise time (ps), 20 fF | 50.5, 9.8 | 50.8, 14.3 | 50.5, 7.6 | detector bench |
 
@@ -126,21 +133,30 @@ the converters' first amplifiers. The injection bench, not built yet, is where t
 ## Loop gain
 
 The loop gain per reference cycle is g = Kvco,rel · Icp / (C · fref), with C = C1 + C2 because the
-pump's charge shares onto C2 within 0.3 ns. The table takes Kvco,rel from the ring bench over every
-band and both window ends (first full sign-off run, before the mux's reference pair was made
-lighter, which moved the tt figures by under 2%), and the down current from the pump bench, both on
-the schematic at each corner, with C = 2.6 pF scaled by cap_scale.
+pump's charge shares onto C2 within 0.3 ns. In lock the gain follows the longer of the two pulses,
+so Icp is the down current at codes whose up/down ratio is above 1, and the up current below that
+(down to 0.7 times at code 0).
+
+The pump's reference current comes from a weak-inversion PMOS whose gate sits on a ladder tap at
+0.26 vdd below vdd. Its current rises with temperature far faster than the slow process lowers it,
+so the down current is 2.5 times larger at ss (105 °C) than at tt and about a tenth smaller at ff
+(0 °C). This offsets the 20% larger filter capacitors and the lower ring gain of ss. A fixed
+Icp/C cannot do it, because the spread of Kvco,rel/C from ss to ff is 3.9 times against the 3.6
+times that the plan's bounds allow. The beta multiplier used before held the down current near
+39 µA at ss, and the loop there settled with a fitted g of 0.13 at N = 12. The table takes
+Kvco,rel from the ring bench over every band and both window ends, and the down current from the
+pump bench, both on the schematic at each corner.
 
 | Corner | Kvco,rel (1/V) | Down current (µA) | C1 + C2 (pF) | g |
 |---|---|---|---|---|
-| tt | 2.98 to 4.90 | 39.7 | 2.6 | 0.182 to 0.299 |
-| ss | 2.53 to 3.71 | 38.7 | 3.12 | 0.126 to 0.184 |
-| ff | 3.17 to 5.41 | 47.2 | 2.08 | 0.288 to 0.491 |
+| tt | 2.98 to 4.90 | 31.5 | 2.6 | 0.144 to 0.237 |
+| ss | 2.53 to 3.71 | 78.5 | 3.12 | 0.255 to 0.373 |
+| ff | 3.17 to 5.41 | 27.9 | 2.08 | 0.170 to 0.290 |
 
-The up current is 0.70 to 1.45 times the down current, and the gain for an early reference scales
-with it. At ss the slow end of band 0 falls under the plan's lower bound of 0.14. A fixed Icp/C
-cannot hold both bounds, because the spread from ss to ff is 3.9 times against the 3.6 times that
-the bounds allow. The loop stays stable, and the miss is listed in signoff/pending.
+The generator follows temperature, not the capacitors themselves. It holds g at the three sign-off
+corners, where the slow process is also hot, but a slow and cold part would run with a low g. That
+case belongs to the crossings, which have not been run with this pump. The current moves by about
+9% for 10 mV of supply, which changes g but not the up/down ratio, because the servo holds it.
 
 The loop bench fits g and κ to the response to a 20 ps reference step with the recurrence of the
 architecture's Loop dynamics section. The share a of a correction that acts in the next cycle is
@@ -150,35 +166,50 @@ are not counted in C2, which reads a slightly high.
 ## Injection
 
 κ, the share of the PFD error that the injected edge carries into the next cycle, is measured open
-loop by the kappa bench. It runs the core at N = 12 with the pump holding vctrl at a window end and
-the PFD reset, places three reference edges at offsets of about −15, +15 and −5 ps from the ring's
-own edge, and takes κ as the slope of the next fb edge, less N ring periods measured after the
-injection, against the offset. It also reads vctrl's dips at the reference edges with the pump
-idle and at the injected edges. For its first 0.9 ns the bench holds vctrl at the window end
-through an ideal switch outside the core, so that the starting ring does not kick it, and lets
-go well before the first measured edge. The loop bench needs no such switch, because it starts
-from snapshots.
+loop by the kappa bench. The core runs at N = 12 with the pump holding vctrl at a window end and
+the PFD reset. For every band and window end a probe runs the same deck with injection off and
+gives the ring's period, the first fb edge and the reference path's delay, from a pulse at
+0.45 ns. The measured run then fills each of the first six select windows with a reference edge,
+planned at +10, −20, 0, +20, −10 and 0 ps from the ring's own edge at the PFD. Each edge is placed
+from the one before it, so an error in the expected realignment moves every later offset alike
+and keeps their spread.
 
-| Band | κ, fast end | κ, slow end |
-|---|---|---|
-| 0 | −0.080 | +0.017 |
-| 1 | −0.108 | −0.160 |
-| 2 | −0.129 | −0.174 |
-| 3 | +0.003 | −0.197 |
-| 4 | +0.002 | −0.153 |
-| 5 | +0.002 | −0.187 |
-| 6 | +0.001 | −0.240 |
-| 7 | +0.001 | −0.192 |
+Each offset is read in the same run against the fb edge of its own window. The next fb edge is
+taken less N ring periods, with the period fitted to the clk edges from the fourth cycle after the
+injection up to the next window. The five pairs are fitted with a + κx + cx². κ is the slope at
+zero offset, and c is the bend: a reference edge 20 ps early or 20 ps late makes the next fb edge
+about 4 ps later in either case.
 
-These figures are from the kappa bench at tt in the full sign-off run of commit f68d5cd on a clean
-clone (schematic). Each is good to about ±0.1, because the three offsets scatter by about ±3 ps,
-and the fast ends of bands 3 to 7 read so close to zero that their fits deserve a second look. The
-largest dip was 1.28 mV, at an injected edge with the pump holding vctrl, while the idle edges
-showed none. In the same run the closed loop's settled cycles dipped by at most 0.10 mV at tt, so
-the bench's baseline, taken while vctrl still settles on the hold, may overstate the dip. Both
-rows, kappa_max_abs (at most 0.15) and vctrl_dip (at most 0.5 mV), are missed and listed in
-signoff/pending. At ss the bench ran out of its time in that run, and at ff it stopped on its own
-check at band 4, fast end (doc/failures.md).
+vctrl's dips are read against a straight line between vctrl averaged over one ring period 0.5 ns
+before and 0.7 ns after each edge, so the hold's slow pull does not count. For its first 0.9 ns
+the bench holds vctrl at the hold's own level through an ideal switch outside the core, so that
+the starting ring does not kick it. The loop bench needs no such switch, because it starts from
+snapshots.
+
+| Band | κ, fast end | κ, slow end | Bend, fast and slow (1/ps) | Injected dip, fast and slow (mV) |
+|---|---|---|---|---|
+| 0 | +0.031 ± 0.023 | +0.023 ± 0.039 | 0.0108, 0.0100 | 0.257, 0.122 |
+| 1 | −0.005 ± 0.021 | +0.008 ± 0.020 | 0.0112, 0.0107 | 0.250, 0.142 |
+| 2 | −0.036 ± 0.024 | −0.010 ± 0.019 | 0.0109, 0.0095 | 0.242, 0.128 |
+| 3 | −0.048 ± 0.021 | −0.017 ± 0.023 | 0.0097, 0.0108 | 0.238, 0.150 |
+| 4 | −0.069 ± 0.022 | −0.038 ± 0.019 | 0.0102, 0.0104 | 0.230, 0.143 |
+| 5 | −0.078 ± 0.025 | −0.052 ± 0.019 | 0.0090, 0.0100 | 0.234, 0.145 |
+| 6 | −0.100 ± 0.021 | −0.077 ± 0.016 | 0.0091, 0.0091 | 0.218, 0.144 |
+| 7 | −0.102 ± 0.026 | −0.087 ± 0.014 | 0.0084, 0.0090 | 0.241, 0.151 |
+
+These figures are from `make kappa CORNER=tt` (schematic, development run of the bench as
+committed, before the pump's reference changed, which does not enter a held run). The row
+kappa_max_abs reads 0.102 (band 7, fast end) and vctrl_dip 0.257 mV, both within their limits.
+The idle edges dip by at most 0.060 mV. At ff the same functions give κ from −0.108 to +0.049 and
+a largest dip of 0.477 mV. At ss the sweep was stopped after 9 of its 16 cases (κ −0.039 to
++0.087), and band 2's slow end placed its offsets at +10 to +50 ps, so its fit is not valid
+(doc/failures.md). The standard errors are 0.01 to 0.04.
+
+The closed loop's fitted κ (0.09 to 0.17 at tt in the last full run) is the slope of the bent
+response on the late side, where the errors after a +20 ps step lie: with e of 5 to 10 ps the
+slope κ + 2ce comes to about +0.1 to +0.2. The steepest slope of the fitted curve within ±20 ps is
+0.48. The loop model carries κ at zero offset and no bend yet, which is one reason for its miss
+of model_agreement.
 
 ## Whole loop
 

@@ -94,6 +94,20 @@ signoff/pending or below under attempts.
 - **Dummy node rises to 0.44 V** when one source stays steered into it for a long time (up held on),
   because the dummy buffer's tail is only about 50 µA. It recovers within about 1 ns, and lock pulses
   are absorbed by a 200 fF capacitor. Open.
+- **Loop gain under the plan's bound at ss** (fitted g 0.13 at N = 12). The beta multiplier's
+  current, n·UT·ln8/R, lost to the resistors' +20% at ss about what it gained from temperature, so
+  the down current stayed near 39 µA while the filter grew 20% and the ring's gain fell. A
+  weak-inversion generator with its gate at 0.26 vdd now sets the reference: 31.5, 78.5 and
+  27.9 µA at tt, ss and ff (pump bench).
+- **Reference mirror out of headroom at ss.** At the larger ss current the 2-fin reference diode
+  put vbp at 0.1 V, and the down source gave 3 times the reference instead of 4. Every device on
+  vbp was doubled.
+- **Slow-end clamp let vctrl reach vdd−0.274 V at ss** once the down current doubled. The sink
+  has 12 fins now, and the clamp stops at vdd−0.305 V.
+- **Up/down ratio drifted 3.8% over the window at ss** (code 64, fast window end). The clamp taps
+  divide vdd, so at ss the fast clamp's tap sits 3 mV from that window end, and the follower's
+  leakage was a large share of a small down current. With 78.5 µA the drift is 1.08%. A 16-fin
+  follower made it worse, so it stays at 8 fins, and the fast clamp at ss stops at vdd−0.467 V.
 
 ## Detector and output buffer
 
@@ -157,13 +171,62 @@ signoff/pending or below under attempts.
 - **Parallel bands shared the pump's operating-point decks**, and band 0 failed. The decks carry
   the band in their names.
 - **Probe too short at ss** (six ring cycles by 2.8 ns). The probe runs to 3.4 ns.
-- **The bench stops at ff, band 4, fast end (open).** In the full sign-off run of commit f68d5cd
-  the first fb edge of the held run came at 2.242 ns, 24 ps after the probe's prediction, and the
-  bench's own check allows an eighth of a ring period (24 ps there), so the run failed and gave no
-  κ at ff. The probe predicts the edge from the idle run's ring period, while the held run starts
-  at the hold level, so the tolerance must cover the ring's settling on the hold.
+- **The bench stopped at ff, band 4, fast end.** In the full sign-off run of commit f68d5cd the
+  probe's pulse fell at 2.2 ns, inside the first select window, and the probe ran with injection
+  on. The mux took the edge and shortened one ring period to 130 ps against 178 ps, and the
+  probe's mean period took that cycle in, so its first-fb prediction was 24 ps early. The pulse is
+  now at 0.45 ns and the probe runs with injection off. Every check at ff passes.
 - **A reference edge lost at ff, band 7**, where the first fb edge came before the probe pulse
   ended. Injection now starts at the first fb edge after the pulse.
+- **Fast ends of bands 3 to 7 read κ near zero.** An empty select window stopped the ring. When
+  the first window came too early, the bench started one window later but left injection on, so
+  the mux held the ring's first stage at the reference's low level for 2.9 ns (tt, band 3, fast
+  end). The next reference edge was paired with an fb edge a reference cycle earlier (+2645 ps),
+  and a line through that point had a slope of 0.001 to 0.003. Every window of the measured run
+  now gets a reference edge, and a pair is refused unless N clk edges lie between its fb edges
+  and its offset is under half a ring period.
+- **The first bench's κ was the slope of a bent response.** The next fb edge follows
+  a + κx + cx² with c of 0.007 to 0.011 per ps. The three offsets lay mostly early, so their line
+  read κ − 0.2 to −0.3. Five offsets balanced about zero and a fit with a bend term replaced them.
+- **The probe's period placed later offsets up to 50 ps off.** The ring's period still lengthens
+  over its first ten cycles (367.7 to 376.0 ps at tt, band 0, slow end), because the hold's level
+  rises by 0.7 to 1.1 mV under the ring's load. The probe runs to 3.0 ns and extrapolates its last
+  cycles, and to 4.0 ns where it holds fewer than 8 cycles. Open: with only eight cycles the
+  extrapolation still overshoots (ss, band 2, slow end: offsets +10 to +50 ps).
+- **Bench cost (open).** Five offsets need five reference intervals, 178,728 time points at tt
+  against 136,923 before, about 90 CPU-minutes a corner.
+
+## Calibration logic
+
+- **Trim search moved the wrong way.** The search kept a bit when the detector read early, so the
+  code ran to 127 and raised error 2 in the loop model. A larger up current makes the pump balance
+  with fb ahead of the reference, so the ring edge leads at the mux. early = 1 now lowers the code.
+- **Closures at ±T/2 missed 3 µs at g_min and g_max.** The settling wait of 52 cycles ended while
+  the closure's transient still rang, so the trim's first bits were read on it. Settling now lasts
+  at least 52 cycles and then until early has held one value for 16 cycles, up to 120.
+- **fb counter unknown in Icarus.** fb_clk is stopped during reset, so the fb domain never saw a
+  reset edge. Its reset now chains from the reference side's synchronised reset and is still
+  asserted at once by rst_n.
+- **nsel lost** when it was written together with enable. It is now taken when the sequencer
+  leaves idle.
+
+## Loop model and model bench
+
+- **Band search ended on band 7 with error 1** at ff, N = 12, and ss, N = 16, for a closure of
+  −0.9T. The model's divider took the whole ring periods of the placement as its starting count,
+  and in a fast band that count passed N, so fb never came. The count now wraps modulo N.
+- **Pushing read a tenth of its value** when the ripple run started at the crest from a steady
+  operating point, because the replica's and the filters' lag was missed. The run now measures
+  before the ripple starts and again at its first crest.
+- **Sweep decks lost their band.** alterparam and reset rebuild the deck and dropped earlier
+  alter commands, so the first pushing deck ran in band 0. The band sources take their levels in
+  the netlist.
+- **Swapped trim weights did not move lock_time.** With bits 4 and 6 (or 5 and 6) of the pump's
+  trim swapped, the trim's search still found a change of the decision and locked in 2.18 to
+  2.32 µs at tt, so that slip is no fault for a model row. The fault kept is trim bit 6 tied on,
+  which the search cannot trim out.
+- **Path offset disagrees with the loop's preset.** The open-loop block run gives +0.95 ps at tt,
+  the loop bench's one-edge path measurement −4.5 ps at N = 16. Open.
 
 ## Sign-off run
 
@@ -259,3 +322,44 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
   the figure may be that drift rather than a dip.
 - **Next.** Read the dip against a straight line through vctrl on both sides of the edge, as the
   loop bench does, and hold the held runs long enough for vctrl to settle first.
+
+### lock_corners, attempt 3
+
+- **What was tried.** A pump reference that rises at the hot slow corner (the weak-inversion
+  generator above), with the loop bench's starting error, cycle count and lock criterion
+  unchanged.
+- **Figure.** At ss all three ratios met the lock criterion (loop bench at ss, schematic, run
+  with this pump before the logic and model were added). The spread over the last ten cycles was
+  0.18, 0.03 and 0.09 ps and the first errors 10.04, 10.48 and 10.56 ps. At N = 12 each cycle kept
+  0.70 to 0.78 of the remaining error (0.89 before). The step at N = 16 fitted g = 0.374 and
+  κ = 0.032. The main runs took 1373 to 1406 s of CPU. The spur at ss moved from −35.4 to
+  −34.5 dBc.
+
+### model_agreement, attempt 1
+
+- **Figure.** 62.6% (model against transistors over the six cycles after a 20 ps step at tt,
+  N = 16, band 4), on a step saved from an earlier loop run at tt with the model's parameters
+  from the model bench's block runs (schematic block runs, model).
+- **Cause.** The block runs give the model a gain of 0.231 and κ = −0.081, where the fit to the
+  transistors' step gives g = 0.326 and κ = +0.086. The model's form is not the cause: the
+  recurrence with the fitted g and κ comes within 8.3%. The model takes the ring's gain from a
+  straight line of ln f between the window ends, and κ from the open-loop bench, whose sign
+  disagrees with the closed loop's fit at every corner.
+- **Next.** Measure the ring's gain at the loop's own vctrl, and find why the open-loop κ and
+  the closed loop's κ differ in sign.
+
+### kappa_max_abs, attempt 2
+
+- **What was tried.** Five offsets balanced over ±20 ps in one run, each read against its own
+  window's fb edge, and a fit with a bend term (no circuit change).
+- **Figure.** The largest |κ| is 0.102 at tt (band 7, fast end, ±0.026) and 0.108 at ff, so the
+  row is met at tt (`make kappa`, schematic). The steepest local slope within ±20 ps is 0.48.
+
+### vctrl_dip, attempt 2
+
+- **What was tried.** A straight-line baseline between vctrl averaged over one ring period on
+  each side of the edge.
+- **Figure.** 0.257 mV at tt, at an early injected edge of band 0's fast end, so the row is met,
+  and 0.477 mV at ff. The first figure's baseline was the ripple's trough while vctrl still
+  drifted on the hold.
+

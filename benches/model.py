@@ -85,8 +85,13 @@ def lock_runs(executable, params, folder):
             except (ModelError, ModelRunError) as error:
                 failed.append(f"{name}: {error}")
                 continue
+            # a run that ends unlocked is a measured miss: its lock time is at least the run's length
             if figures["locked"] != 1:
-                failed.append(f"{name}: no lock within {MAX_US:g} us (error code {figures['error_code']:.0f})")
+                progress(f"{name}: no lock within {MAX_US:g} us (error code {figures['error_code']:.0f}), "
+                         f"counted as {MAX_US:g} us")
+                print(f"{name}_us = {MAX_US:.4f}")
+                print(f"{name}_error_code = {figures['error_code']:.0f}")
+                results.append((name, MAX_US))
                 continue
             progress(f"{name}: locked in {figures['lock_time_us']:.3f} us, band {figures['band']:.0f}, "
                      f"trim {figures['trim']:.0f}, g {figures['g_estimate']:.3f}")
@@ -97,12 +102,18 @@ def lock_runs(executable, params, folder):
 
 
 def ripple_runs(executable, params, folder):
-    results, failed = [], []
+    """Supply ripple from lock at every N; returns the (run, jitter) pairs, the runs that failed and those that never
+    locked, which have no jitter to give."""
+    results, failed, unlocked = [], [], []
     for ratio in RATIOS:
         name = f"ripple_n{ratio}"
         try:
             text = run_model(executable, params, folder, name, scenario="ripple", ratio=ratio, ripple_mv=RIPPLE_MV,
                              ripple_hz=f"{RIPPLE_HZ:.6g}", max_us=MAX_US)
+            if parse_figures(text, ["locked"], name)["locked"] != 1:
+                progress(f"{name}: no lock within {MAX_US:g} us, so no ripple run")
+                unlocked.append(name)
+                continue
             jitter = parse_figures(text, ["supply_jitter_ps"], name)["supply_jitter_ps"]
         except (ModelError, ModelRunError) as error:
             failed.append(f"{name}: {error}")
@@ -110,7 +121,7 @@ def ripple_runs(executable, params, folder):
         progress(f"{name}: {jitter:.3f} ps peak-to-peak")
         print(f"{name}_ps = {jitter:.4f}")
         results.append((name, jitter))
-    return results, failed
+    return results, failed, unlocked
 
 
 def write_measured(corner, values, notes, path):
@@ -148,12 +159,16 @@ def main():
     # build and run the model
     executable = build_model(corner.folder)
     locks, lock_failures = lock_runs(executable, params, corner.folder)
-    ripples, ripple_failures = ripple_runs(executable, params, corner.folder)
+    ripples, ripple_failures, unlocked = ripple_runs(executable, params, corner.folder)
     if not lock_failures:
         name, value = worst(locks)
         print(f"lock_time_us = {value:.4f}")
         progress(f"worst lock time from {name}")
-    if not ripple_failures:
+
+    # the loop that never locks has no supply jitter, so the row is left without a figure
+    if unlocked:
+        progress(f"no supply_jitter_ps, as {', '.join(unlocked)} never locked")
+    elif not ripple_failures:
         name, value = worst(ripples)
         print(f"supply_jitter_ps = {value:.4f}")
         progress(f"worst supply jitter from {name}")

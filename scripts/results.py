@@ -47,6 +47,8 @@ def table():
         for record in csv.DictReader(stream):
             values.setdefault(record["row"], []).append(record)
     pending = pending_rows()
+    # signoff names the netlist that a bench read, but the model's and the logic's figures come from the model
+    sources = {"model": "model, parameters from the schematic", "logic": "RTL on the model"}
     lines = ["| Row | Run | Limit | Worst | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         name, bench = row["name"], row["figure"].split(".")[0]
@@ -60,7 +62,7 @@ def table():
             if name in pending:
                 status += ", listed in signoff/pending"
             lines.append(f"| {name} | {bench} | {limit(row)} {unit} | {float(worst['value']):.4g} {unit} | {worst['where']} | "
-                         f"{worst['netlist']} | {status} |")
+                         f"{sources.get(bench, worst['netlist'])} | {status} |")
         else:
             lines.append(f"| {name} | {bench} | {limit(row)} {unit} | | | | not measured: {pending.get(name, 'no value in the last run')} |")
     return "\n".join(lines)

@@ -94,18 +94,25 @@ def fake_model(tmp_path, body):
     return script
 
 
-def test_lock_runs_report_a_run_that_does_not_lock(tmp_path):
+def test_a_run_that_does_not_lock_counts_as_the_whole_run(tmp_path):
     body = ("ratio = int(args['ratio'])\n"
             "print('locked =', 0 if ratio == 14 and args['closure_ps'] == '-3600.0' else 1)\n"
-            "print('lock_time_us =', ratio / 10)\nprint('error_code = 0')\nprint('band = 4')\nprint('trim = 64')\n"
+            "print('lock_time_us =', ratio / 10)\nprint('error_code = 2')\nprint('band = 4')\nprint('trim = 64')\n"
             "print('g_estimate = 0.3')\n")
     results, failed = model.lock_runs(fake_model(tmp_path, body), tmp_path / "params.txt", tmp_path)
-    assert len(results) == 14
-    assert failed == ["lock_n14_cm3600: no lock within 20 us (error code 0)"]
-    assert worst(results) == ("lock_n16_c0", 1.6)
+    assert len(results) == 15 and failed == []
+    assert worst(results) == ("lock_n14_cm3600", model.MAX_US)
+
+
+def test_a_ripple_run_that_never_locks_gives_no_jitter(tmp_path):
+    body = "print('locked =', 0 if args['ratio'] == '16' else 1)\nprint('supply_jitter_ps =', 2.5)\n"
+    results, failed, unlocked = model.ripple_runs(fake_model(tmp_path, body), tmp_path / "params.txt", tmp_path)
+    assert [name for name, _ in results] == ["ripple_n12", "ripple_n14"] and failed == []
+    assert unlocked == ["ripple_n16"]
 
 
 def test_a_model_that_fails_is_a_failed_run(tmp_path):
-    results, failed = model.ripple_runs(fake_model(tmp_path, "sys.exit(3)\n"), tmp_path / "params.txt", tmp_path)
-    assert results == []
+    results, failed, unlocked = model.ripple_runs(fake_model(tmp_path, "sys.exit(3)\n"), tmp_path / "params.txt",
+                                                  tmp_path)
+    assert results == [] and unlocked == []
     assert len(failed) == 3 and "exited with 3" in failed[0]

@@ -233,30 +233,48 @@ per-cycle errors, the lock figures, the largest vctrl dip over the settled cycle
 at the mux and the CPU time of each run, and for N = 16 the step response with its fitted g and κ.
 The spur and the power come from the last eight settled cycles of N = 16.
 
-The table gives the loop bench's figures in the full sign-off run of commit f68d5cd on a clean
-clone (schematic). That run still took the step at every ratio, so it gives g and κ for all three.
+The table gives the loop bench's figures in the full sign-off run of commit 8d749b7 on a clean
+clone (schematic), with the pump's temperature-following reference. The step is taken at N = 16
+alone, so g and κ are given for it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band at N = 12, 14, 16 | 0, 1, 4 | 1, 4, 6 | 0, 0, 2 |
-| Locked at N = 12, 14, 16 | yes, yes, yes | no, yes, yes | yes, yes, yes |
-| First compared error (ps, intended 10) | 10.05 to 10.66 | 10.05 to 10.55 | 9.66 to 10.93 |
+| Trim code at N = 12, 14, 16 | 71, 69, 65 | 96, 78, 66 | 48, 50, 48 |
+| Locked at N = 12, 14, 16 | yes, yes, yes | yes, yes, yes | yes, yes, yes |
+| First compared error (ps, intended 10) | 10.05 to 10.66 | 10.04 to 10.56 | 9.66 to 10.93 |
 | Start step on vctrl (mV) | −0.07 to −0.08 | −0.10 to −0.12 | 0.00 to −0.06 |
-| Settled PFD error (ps) | 6.7, 5.7, 3.9 | 23.3, 12.7, 5.5 | −3.0, −2.2, −2.8 |
-| Static error at the mux (ps) | 9.1, 7.9, 5.8 | 24.9, 14.4, 7.6 | −0.2, 0.2, −0.8 |
-| Largest vctrl dip, settled cycles (mV) | 0.10 | 0.11 | 0.17 |
-| Fitted g at N = 12, 14, 16 | 0.40, 0.36, 0.33 | 0.13, 0.17, 0.20 | 0.79, 0.70, 0.61 |
-| Fitted κ at N = 12, 14, 16 | 0.17, 0.14, 0.09 | 0.14, 0.11, 0.06 | 0.01, 0.03, −0.01 |
-| Main run CPU (s) | 1419 to 1488 | 1422 to 1430 | 1495 to 1533 |
-| Spur at N = 16 (dBc) | −33.7 | −35.4 | −27.2 |
-| Power at N = 16 (mW) | 1.05 | 0.90 | 1.38 |
+| Spread over the last ten cycles (ps) | 0.27, 0.41, 0.43 | 0.18, 0.03, 0.09 | 0.17, 0.34, 0.63 |
+| Settled PFD error (ps) | 6.8, 5.7, 4.0 | 19.5, 10.7, 4.4 | −1.3, −1.0, −1.7 |
+| Static error at the mux (ps) | 9.2, 7.9, 5.9 | 21.2, 12.6, 6.5 | 1.5, 1.6, 0.3 |
+| Largest vctrl dip, settled cycles (mV) | 0.10 | 0.08 | 0.16 |
+| Fitted g and κ at N = 16 | 0.27, 0.09 | 0.37, 0.03 | 0.41, 0.05 |
+| Main run CPU (s) | 1466 to 1521 | 1422 to 1458 | 1480 to 1552 |
+| Spur at N = 16 (dBc) | −33.7 | −34.5 | −27.9 |
+| Power at N = 16 (mW) | 1.03 | 0.96 | 1.33 |
 
-The fitted κ of the closed loop lies between −0.01 and 0.17 at every corner, while the open-loop
-kappa bench reads −0.24 to +0.02 at tt. The open-loop figure subtracts N ring periods measured
-after the injection, and its three points scatter by about ±3 ps, so the closed-loop fit is the
-better guide to the loop's modes until the kappa bench takes more points. The static error at the
-mux is large at ss and tt because the trim code comes from a one-edge path measurement, and the
+The fitted κ of the closed loop lies between 0.03 and 0.09, while the kappa bench's slope at zero
+offset is −0.10 to +0.03 at tt. The errors after a +20 ps step lie on the late side of the
+injection's bent response, where its slope is larger (see Injection). The static error at the mux
+is large at ss and tt because the trim code comes from a one-edge path measurement, and the
 detector-driven search that should null it is not built into the loop bench yet.
+
+## Model comparison
+
+The loop bench runs the model's block runs beside its loop runs and then the model's step
+scenario at the band and trim code of N = 16. In the same sign-off run the model missed the
+transistors by 61.7% at tt, 37.8% at ss and 52.7% at ff, against the row's 20%.
+
+| Cycle after the step (tt) | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| Transistors (ps) | 20.78 | −6.31 | −2.55 | −1.98 | −1.39 | −1.11 | −0.83 |
+| Model (ps) | 20.00 | −2.42 | −3.36 | −2.80 | −2.26 | −1.81 | −1.45 |
+
+The transistors' first error after the step is larger and their decay faster than the model's.
+The model takes κ at zero offset from the kappa bench (−0.048 at tt) and the ring's gain from a
+straight line of ln f between the window's ends, and it carries no bend of the injection's
+response. The transistors' fit gives κ = +0.09 and g = 0.27. The row is listed in
+signoff/pending with its attempt.
 
 ## Run time of the whole loop
 

@@ -238,6 +238,11 @@ signoff/pending or below under attempts.
   at ss and ff now runs outside CI with make kappa.
 - **The kappa bench's time was printed as CPU time.** It summed ngspice's analysis time, which is
   elapsed time and reads 424 minutes under load. The figure is now named analysis_elapsed_min.
+- **Planted pump fault not caught** in the full sign-off run of commit 8d749b7. With trim bit 6
+  tied on, every lock run of the model ended in error 2, and the model bench exited with an error
+  and printed no lock_time_us, which signoff takes for a crash and so for no catch. A run that
+  never locks now counts at its whole length, 20 µs, so the row fails as a measured miss, and the
+  bench exits with an error only when the model itself cannot run.
 
 ## Attempts at missed limits
 
@@ -328,25 +333,24 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
 - **What was tried.** A pump reference that rises at the hot slow corner (the weak-inversion
   generator above), with the loop bench's starting error, cycle count and lock criterion
   unchanged.
-- **Figure.** At ss all three ratios met the lock criterion (loop bench at ss, schematic, run
-  with this pump before the logic and model were added). The spread over the last ten cycles was
-  0.18, 0.03 and 0.09 ps and the first errors 10.04, 10.48 and 10.56 ps. At N = 12 each cycle kept
-  0.70 to 0.78 of the remaining error (0.89 before). The step at N = 16 fitted g = 0.374 and
-  κ = 0.032. The main runs took 1373 to 1406 s of CPU. The spur at ss moved from −35.4 to
-  −34.5 dBc.
+- **Figure.** locked_n = 3 at tt, ss and ff in the full sign-off run of commit 8d749b7 on a clean
+  clone (schematic), so the row is met. At ss the spread over the last ten cycles was 0.18, 0.03
+  and 0.09 ps, the first errors 10.04, 10.48 and 10.56 ps, and the step at N = 16 fitted g = 0.37
+  and κ = 0.03. The spur at ss moved from −35.4 to −34.5 dBc.
 
 ### model_agreement, attempt 1
 
-- **Figure.** 62.6% (model against transistors over the six cycles after a 20 ps step at tt,
-  N = 16, band 4), on a step saved from an earlier loop run at tt with the model's parameters
-  from the model bench's block runs (schematic block runs, model).
-- **Cause.** The block runs give the model a gain of 0.231 and κ = −0.081, where the fit to the
-  transistors' step gives g = 0.326 and κ = +0.086. The model's form is not the cause: the
-  recurrence with the fitted g and κ comes within 8.3%. The model takes the ring's gain from a
-  straight line of ln f between the window ends, and κ from the open-loop bench, whose sign
-  disagrees with the closed loop's fit at every corner.
-- **Next.** Measure the ring's gain at the loop's own vctrl, and find why the open-loop κ and
-  the closed loop's κ differ in sign.
+- **Figure.** 61.7% at tt, 37.8% at ss and 52.7% at ff against 20% (loop bench in the full
+  sign-off run of commit 8d749b7, transistors on the schematic against the model with its
+  parameters from the block runs at the same corner).
+- **Cause.** The transistors' first error after the step is −6.3 ps at tt where the model gives
+  −2.4 ps, and their later errors decay faster. The fit to the transistors gives g = 0.27 and
+  κ = +0.09, while the block runs give the model κ = −0.048, its slope at zero offset. The
+  injection's response is bent (see the kappa bench), and after a +20 ps step the errors lie on
+  its late side, where the slope is larger. On an earlier saved step the recurrence with the
+  fitted g and κ came within 8.3%, so the model's form is not the cause.
+- **Next.** Carry the bend of the injection's response into the model, and measure the ring's
+  gain at the loop's own vctrl rather than from the window's ends.
 
 ### kappa_max_abs, attempt 2
 

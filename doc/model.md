@@ -100,7 +100,7 @@ from the block runs at each corner.
 ## Running the model
 
 ```
-make model
+make model-executable
 build/model/Vmdll_model +params=model/params/tt.txt +scenario=lock +ratio=16
 ```
 
@@ -150,8 +150,9 @@ after the step, and checks that a recurrence with twice the gain misses by more 
 | Model (ps) | 20.000 | −0.941 | −4.626 | −4.235 | −3.172 | −2.233 | −1.537 |
 | Recurrence (ps) | 20.000 | −0.929 | −4.647 | −4.256 | −3.185 | −2.236 | −1.534 |
 
-Those are from model/params/tt.txt (g = 0.2345, κ = −0.170, a = 0.923). The largest difference
-is 0.47% of the largest error after the step.
+Those are from an earlier model/params/tt.txt (g = 0.2345, κ = −0.170, a = 0.923), before the
+pump's reference and the kappa bench changed. The largest difference was 0.47% of the largest
+error after the step. The test reruns the comparison on the committed set every time.
 
 ## Logic bench
 
@@ -184,8 +185,8 @@ detector_offset_s less that error.
 | fb_jitter | tt with the balance at the code whose settled PFD error is nearest zero, so fb sits on the reference edge | fb_clk jittered uniformly by ±3 ps over 10^4 lock windows, no error 4 and locked never falls |
 | fb_slip_dropped, fb_slip_added | the same set | Two fb edges dropped from (or added to) the logic's count in one window give error 4 within 3 µs |
 
-The table gives the results of a full run of the bench on a clean copy of the project, with the
-parameter sets in model/params (model, seed 1). It took 67 s on two cores, build included.
+The table gives the results of a run of `python3 benches/logic.py` in the work tree, with the
+parameter sets now in model/params (model, seed 1). It took 53 s on two cores after the build.
 
 | Case | Result |
 |---|---|
@@ -195,16 +196,16 @@ parameter sets in model/params (model, seed 1). It took 67 s on two cores, build
 | trim_out_of_reach_early, _late | Error 2, then halted with hold = 01 and injection off |
 | band0_bottom_0.99, band7_top_1.01 | Locked in band 0 and band 7, both in 2.416 µs |
 | band0_bottom_1.01, band7_top_0.99 | Error 1, then halted |
-| closure_gmin at +T/2, −T/2, +0.9T, −0.9T | Locked in 2.188, 2.164, 2.000 and 2.000 µs (g = 0.14 at tt band 3) |
-| closure_gmax at +T/2, −T/2, +0.9T, −0.9T | Locked in 2.196, 2.180, 2.000 and 2.000 µs (g = 0.5) |
+| closure_gmin at +T/2, −T/2, +0.9T, −0.9T | Locked in 2.104, 2.076, 2.000 and 2.000 µs (g = 0.14) |
+| closure_gmax at +T/2, −T/2, +0.9T, −0.9T | Locked in 2.124, 2.112, 2.000 and 2.000 µs (g = 0.5) |
 | trim_wait_code32, 64, 96 | Trim 31, 63 and 95, locked in 2.000, 2.372 and 2.100 µs, no error 2 |
-| reference_lost | Loss flag 70 ns after the stop, locked low and hold = 01 at the flag, error 3 on STATUS, locked again 2.036 µs after the return |
+| reference_lost | Locked low and hold = 01 at the loss flag, error 3 on STATUS, locked again after the return |
 | fb_jitter | No error 4 and no fall of locked over 10^4 windows of 32 cycles |
 | fb_slip_dropped, fb_slip_added | Error 4 on STATUS |
 | Reset test | unknown_outputs = 0 |
 
-The bench reported failures = 0. With the fault applied to a copy it reported failures = 8, all
-from band0_bottom_1.01 and band7_top_0.99.
+The bench reported failures = 0. With the logic fault applied to a copy of the work tree it
+reported failures = 8, all from band0_bottom_1.01 and band7_top_0.99.
 
 The slip cases change the logic's fb_clk only. A loop whose PFD also loses an edge makes up the
 lost cycle within the window, so the count would not show it. The lock monitor tolerates one

@@ -27,8 +27,10 @@ g_estimate of each model run and, as the rows' figures, the worst of them:
 | supply_jitter_ps | Largest peak-to-peak jitter over N = 12, 14, 16 under a 10 mV peak, 20 MHz supply ripple |
 | block_cpu_s | CPU time of all the block runs |
 
-A model run that does not lock, prints no figure or exits nonzero is listed by name, the worst
-figure is then not printed, and the bench exits nonzero. The parameter file is written before the
+A lock run that ends without lock counts at its whole length, 20 µs, so lock_time_us fails its
+row as a measured miss, and a ripple run that never locks leaves supply_jitter_ps unprinted. A
+model run that prints no figure or exits nonzero is listed by name, the worst figure is then not
+printed, and the bench exits nonzero. The parameter file is written before the
 model is built, as params.txt in the bench's folder, so you can rerun the model by hand:
 
 ```
@@ -167,8 +169,8 @@ the hold, has the other sign from the κ that the closed loop shows.
 The deliberate test bug tests/faults/pump_trim_bit6_stuck.patch ties trim bit 6's switch in the
 pump's up source on. Applied with patch -p1 in a copy of the work tree, it carries an up/down
 ratio of 1.080 at code 0 into the parameter file, the trim's search finds no change of the
-decision, every lock run ends in error 2, and the lock_time row fails (model bench at tt, in a
-copy, before the pump's reference changed). signoff plants it as a [[fault]] aimed at that row.
+decision, every lock run ends in error 2 and counts at 20 µs, and the lock_time row fails. signoff
+plants it as a [[fault]] aimed at that row.
 
 Swapping two trim weights was tried first and is not used. With bits 4 and 6 swapped the
 parameter file carried trim_ratio_bit4 0.365 and trim_ratio_bit6 0.095, yet every run locked, on

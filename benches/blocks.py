@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import kappa  # noqa: E402
 import loop  # noqa: E402
-from loop import FREF, WINDOW_BELOW_VDD, Corner, SimulationError, driver, simulate  # noqa: E402
+from loop import FREF, RING, WINDOW_BELOW_VDD, Corner, SimulationError, driver, simulate  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
@@ -88,20 +88,6 @@ def code_levels(band, vdd):
     return [(band >> bit & 1) * vdd for bit in range(3)]
 
 
-# ring with replica, reference buffer and its converters as loaded in the core
-RING = [
-    "Vband0 band0 0 0", "Vband1 band1 0 0", "Vband2 band2 0 0", "Vref ref_in 0 0", "Vsel sel 0 0", "Vselb sel_b 0 {vdd}",
-    "Vbias bias_en 0 {vdd}",
-    "Xbias vctrl vbn band0 band1 band2 bias_en vdd 0 replica_bias",
-    "Xref ref_in ref_p ref_n ref_pfd vctrl vbn band0 band1 band2 vdd 0 ref_buffer",
-    "Xmux s4n s4p ref_p ref_n sel sel_b s1p s1n vctrl vbn band0 band1 band2 vdd 0 mux_stage",
-    "Xstage2 s1p s1n s2p s2n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xstage3 s2p s2n s3p s3n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xstage4 s3p s3n s4p s4n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xclk s4n s4p clk vdd 0 ring_to_cmos", "Xtap1 s1p s1n tap1 vdd 0 ring_to_cmos", "Xtap2 s2p s2n tap2 vdd 0 ring_to_cmos",
-    "Xtap4 s4n s4p tap4 vdd 0 ring_to_cmos", "Xtapr ref_p ref_n tapr vdd 0 ring_to_cmos",
-    "Ntap_n tapl clk 0 0 nmos_rvt l=20n nfin=4", "Ntap_p tapl clk vdd vdd pmos_rvt l=20n nfin=4", "Ctapl tapl 0 {wire_cap}",
-]
 
 
 def ring_points(corner, points, name):

@@ -144,8 +144,9 @@ so the down current is 2.5 times larger at ss (105 °C) than at tt and about a t
 Icp/C cannot do it, because the spread of Kvco,rel/C from ss to ff is 3.9 times against the 3.6
 times that the plan's bounds allow. The beta multiplier used before held the down current near
 39 µA at ss, and the loop there settled with a fitted g of 0.13 at N = 12. The table takes
-Kvco,rel from the ring bench over every band and both window ends, and the down current from the
-pump bench, both on the schematic at each corner.
+Kvco,rel from the ring bench over every band and both window ends (first full sign-off run), and
+the down current from the pump bench (`make pump` at each corner with this pump), both on the
+schematic.
 
 | Corner | Kvco,rel (1/V) | Down current (µA) | C1 + C2 (pF) | g |
 |---|---|---|---|---|

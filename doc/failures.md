@@ -225,6 +225,19 @@ signoff/pending or below under attempts.
   trim swapped, the trim's search still found a change of the decision and locked in 2.18 to
   2.32 µs at tt, so that slip is no fault for a model row. The fault kept is trim bit 6 tied on,
   which the search cannot trim out.
+- **Verilator traps in the model.** $sscanf returns −1 on a line with fewer fields than its
+  format, so the parameter reader splits words itself. A fork with join_any and disable fork hung,
+  so the ring tracks its phase and checks again after every wait. $realtime scaled by 1e-12 was
+  rounded to whole picoseconds, so times are read through a function. A zero-length wait stopped
+  the run with "did not converge", so waits are at least 2 fs. A comment that began with the
+  tool's name was read as a pragma and was reworded.
+- **Icarus refused unique case** in the logic ("sorry"), so the logic uses plain case statements.
+- **Settling slower than the step's fitted g (open).** In the full sign-off run of commit 8d749b7
+  the last cycles of tt, N = 12 move by 0.10, 0.09, 0.075, 0.065 ps a cycle, a root near 0.85,
+  while the step at N = 16 fits g = 0.27. A fit to the settling errors gave g of 0.14 to 0.19 at ss
+  (development run of the loop bench at ss with this pump). No alternation is seen at any corner.
+  The slow tail meets the lock criterion at every corner, and its cause (the pump's servo or the
+  charge shared into C2) is not yet found.
 - **Path offset disagrees with the loop's preset.** The open-loop block run gives +0.95 ps at tt,
   the loop bench's one-edge path measurement −4.5 ps at N = 16. Open.
 

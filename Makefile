@@ -3,8 +3,11 @@
 CORNER ?= tt
 CONFIG := signoff/mdll.toml
 PYTHON ?= python3
+JOBS ?= 3
+BASELINE ?= build/signoff/mdll/spec/values.csv
+BASELINE_LABEL ?= the last full sign-off run in build/signoff
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model model-executable model-params logic plots clean
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic plots phase-noise crossings wireload clean
 
 all: build test
 
@@ -34,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner while designing
-ring ripple divider pump detector loop kappa model:
+ring ripple divider pump detector loop kappa model injection:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim_$@_$(CORNER)
 
 # Loop model executable, for runs by hand
@@ -53,6 +56,19 @@ logic:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Phase noise by source at the worst corner, from the noise tables of make model at tt, ss and ff
+NOISE_TABLES ?= $(foreach c,tt ss ff,build/sim_model_$(c)/spec/model/$(c)/noise_budget.csv)
+phase-noise:
+	$(PYTHON) scripts/phase_noise_plot.py $(NOISE_TABLES)
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) scripts/sweeps.py crossings --jobs $(JOBS)
+
+# Every bench at tt, ss and ff with each net's wire load doubled, against the last full sign-off run
+wireload:
+	$(PYTHON) scripts/sweeps.py wireload --jobs $(JOBS) --baseline $(BASELINE) --baseline-label "$(BASELINE_LABEL)"
 
 clean:
 	rm -rf build

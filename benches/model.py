@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench: block runs, then the loop model
 
+import concurrent.futures
 import os
 import resource
 import subprocess
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import noise as noise_budget  # noqa: E402
 from loop import T_REF, Corner, SimulationError  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model_run import ModelRunError, parse_figures, worst  # noqa: E402
@@ -156,6 +158,11 @@ def main():
     write_measured(corner, values, notes, params)
     progress(f"wrote {params}")
 
+    # estimate the random jitter beside the model's runs, from the same parameters
+    progress("noise budget")
+    noise_pool = concurrent.futures.ThreadPoolExecutor(1)
+    noise_job = noise_pool.submit(noise_budget.budget, corner, values)
+
     # build and run the model
     executable = build_model(corner.folder)
     locks, lock_failures = lock_runs(executable, params, corner.folder)
@@ -172,8 +179,16 @@ def main():
         name, value = worst(ripples)
         print(f"supply_jitter_ps = {value:.4f}")
         progress(f"worst supply jitter from {name}")
+
+    # random jitter
+    noise_failures = []
+    try:
+        noise_budget.report(noise_job.result())
+    except (SimulationError, MeasurementError) as error:
+        noise_failures.append(f"noise budget: {error}")
+    noise_pool.shutdown()
     print(f"model_bench_cpu_s = {cpu_seconds() - start:.1f}")
-    failures = lock_failures + ripple_failures
+    failures = lock_failures + ripple_failures + noise_failures
     if failures:
         raise ModelError("; ".join(failures))
 

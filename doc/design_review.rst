@@ -24,15 +24,17 @@ it waits for, which is listed in signoff/pending until it exists.
      - serious
      - The detector races ref_p/ref_n against the mux's ring input through two identical
        converters into an arbiter. ref_buffer's last stage copies delay_stage with stage 4's load.
-     - Circuits: sampling_detector, ref_buffer. *Planned*: injection bench over seeds at every
-       corner, N = 12 and 16, both window ends.
+     - Circuits: sampling_detector, ref_buffer. The injection bench over seeds at every corner,
+       N = 12 and 16, both window ends, rows static_error and trim_unbalanced. Both are missed
+       (listed in signoff/pending): the trim leaves the edge 5 to 8 ps early, from the mux pairs'
+       own delay difference, which the detector does not see.
    * - R2
      - An up-only trim of ±25% could not reach the offsets that a 10% pump drift needs, so the trim
        railed and raised error 2 at an ordinary lock point.
      - serious
      - A servo holds Iup/Idn within 3% across the window. The trim is 7 bits from 0.70 to 1.45.
-     - Circuit: charge_pump, with the pump bench's trim and mismatch figures. *Planned*: injection
-       bench with no sample on code 0 or 127.
+     - Circuit: charge_pump, with the pump bench's trim and mismatch figures. The injection bench's
+       row trim_on_rail, with no sample on code 0 or 127 at any corner (met).
    * - R3
      - A symmetric load gives Kvco,rel of 3 to 12 /V and varies 3 to 4 times across the window,
        so the loop gain reached 0.7 to 3.4 and the loop could go unstable.
@@ -200,13 +202,14 @@ it waits for, which is listed in signoff/pending until it exists.
        and the spur was read from unsettled cycles.
      - moderate
      - The spur is read from settled cycles. The code is to come from the detector's own search.
-     - Loop bench, spur row from the last eight of 22 settled cycles. *Planned*: the
-       detector-driven code and the injection bench.
+     - Loop bench, spur row from the last eight of 22 settled cycles. The injection bench runs the
+       detector-driven search. *Planned*: its code preset in the loop bench.
    * - L8
      - The detector's mismatch was 3.5 ps (3σ) against its 1 ps budget.
      - serious
      - The converters' first amplifiers are scaled up.
-     - *Planned*: the injection bench over seeds at every corner.
+     - The injection bench over seeds at every corner. Scaled converters were tried on a copy and
+       not taken, because the mux pairs' offset sets the static error first (signoff/pending).
    * - D1
      - A model error divided by the step cannot catch a wrong model.
      - serious

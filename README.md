@@ -93,8 +93,11 @@ in signoff/pending. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 While designing, run one bench at one corner:
 
 ```
-make ring CORNER=tt      # also divider, ripple, pump, detector, kappa, model and loop
+make ring CORNER=tt      # also divider, ripple, pump, detector, kappa, model, injection and loop
 make logic               # the logic bench and the Icarus reset test, no corner
+make crossings           # each block's shortest bench and the model at the crossings (doc/crossings.md)
+make wireload            # the benches at tt, ss and ff with every wire load doubled (doc/wireload.md)
+make phase-noise         # doc/phase_noise.png from the noise tables of make model at tt, ss and ff
 make model-params        # model/params/{tt,ss,ff}.txt from the model bench's block runs
 make model-executable    # build/model/Vmdll_model, the loop model around mdll_ctrl, for runs by hand
 make plots               # doc/tuning_tt.png from its own runs, doc/lock_n16.png from the last loop run at tt
@@ -106,7 +109,10 @@ block around it (doc/model.md). The model bench measures the model's parameters 
 transistor block runs at its corner and then runs the model from enable to lock and under supply
 ripple (doc/model_bench.md). The logic bench runs the logic's cases on the model with the
 committed parameter sets in model/params/, which scripts/model_params.py writes from the model
-bench's block runs. Verilator 5 and Icarus Verilog 13 come with the machine.
+bench's block runs. Verilator 5 and Icarus Verilog 13 come with the machine. The model bench also
+estimates the random jitter from .noise runs and the ring's impulse sensitivity (doc/noise.md), and
+the injection bench runs the detector's trim search over mismatch seeds and measures the injected
+edge's static error (doc/injection.md).
 
 A full sign-off run is well over the half hour aimed at, because each whole-loop chain (presets,
 warm runs, trials and a main run of about 24 CPU-minutes) takes about 46 CPU-minutes, nine of
@@ -123,9 +129,9 @@ ff) outside CI. pytest, scipy and matplotlib are installed with pip by .ci/run a
 | circuits/ | One subcircuit a block, and mdll_core.sp, which connects them |
 | rtl/ | The calibration logic mdll_ctrl in SystemVerilog |
 | model/ | Real-number models of the blocks, the loop model, and its parameter sets at tt, ss and ff |
-| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, loop and logic bench scripts, and the logic's testbenches |
-| measure/ | Edge, lock, spur, pushing, dip, loop-recurrence and parameter-file measurements that the benches use |
-| scripts/ | Netlist rules (check_netlists.py), the model's parameter generator, the results table and the plots |
+| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, noise, injection, loop and logic bench scripts, and the logic's testbenches |
+| measure/ | Edge, lock, spur, pushing, dip, loop-recurrence, noise, static-error and parameter-file measurements that the benches use |
+| scripts/ | Netlist rules (check_netlists.py), the model's parameter generator, the results table, the plots, and the crossing and wire-load runs (sweeps.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Design notes, design review, failures and plots |

@@ -155,9 +155,19 @@ schematic.
 | ff | 3.17 to 5.41 | 27.9 | 2.08 | 0.170 to 0.290 |
 
 The generator follows temperature, not the capacitors themselves. It holds g at the three sign-off
-corners, where the slow process is also hot, but a slow and cold part would run with a low g. That
-case belongs to the crossings, which have not been run with this pump. The current moves by about
-9% for 10 mV of supply, which changes g but not the up/down ratio, because the servo holds it.
+corners, where the slow process is also hot, but the crossings show it failing away from them. The
+current moves by about 9% for 10 mV of supply, which changes g but not the up/down ratio, because
+the servo holds it.
+
+| Crossing | Kvco,rel (1/V) | Down current (µA) | C1 + C2 (pF) | g |
+|---|---|---|---|---|
+| ss, 0 °C | 3.17 to 5.51 | 8.64 | 3.12 | 0.035 to 0.061 |
+| ff, 105 °C, 0.665 V | 2.60 to 3.64 | 124.6 | 2.08 | 0.62 to 0.87 |
+
+The table takes Kvco,rel from the ring bench and the down current from the pump bench at each
+crossing (`make crossings`, schematic). At slow and cold the model, given the block runs at that
+crossing, locks in 3.67 µs against the specification's 3 µs. The pump's reference must be redrawn
+so that g stays within the plan's 0.14 to 0.5 over the crossings too, which signoff/pending lists.
 
 The loop bench fits g and κ to the response to a 20 ps reference step with the recurrence of the
 architecture's Loop dynamics section. The share a of a correction that acts in the next cycle is
@@ -286,6 +296,14 @@ runs and the step run took about 1100 s more a ratio in that run, and the second
 longer trials of the committed bench add about 350 s. Every main run stays under the plan's
 30 CPU-minutes for a settling run, so the whole transistor loop runs at every corner and the
 two-run substitute is not used.
+
+Saving every node through a run, which a snapshot at its end needs, costs about 10 % of its CPU
+(2.5 ns of the N = 16 realignment deck at tt: 38.7 s with every node saved, 35.0 s with the
+compared signals alone). Only the N = 16 settling run, whose end starts the step run, saves every
+node. The divider bench runs with KLU and a 2 ps maximum step, which took 338 s of CPU at tt against
+648 s at a 1 ps step without KLU (two runs side by side), with the same 8.5 GHz result and delays
+within 0.2 ps. The loop bench's preset runs of the ring's band ends also take a 2 ps step, which
+halved one band's deck at tt from 104 s to 54 s and moved its frequencies by 0.03 %.
 
 The first loop's figures are kept for the record. A 20 ns run of the whole core at tt (N = 16,
 band 4, 1 ps maximum step, no KLU) took 20077 time points, 62227 Newton iterations and 384 s of

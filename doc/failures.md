@@ -109,6 +109,17 @@ signoff/pending or below under attempts.
   leakage was a large share of a small down current. With 78.5 µA the drift is 1.08%. A 16-fin
   follower made it worse, so it stays at 8 fins, and the fast clamp at ss stops at vdd−0.467 V.
 
+- **Pump current from 8.6 to 124.6 µA over the crossings (open).** The weak-inversion reference
+  that lifted g at ss follows the threshold and the temperature exponentially, so the down current
+  is 8.64 µA at ss and 0 °C and 124.6 µA at ff, 105 °C and 0.665 V (pump bench at the crossings).
+  At slow and cold g falls to 0.045 (noise budget's figure from the block runs), and the model locks
+  in 3.67 µs against 3 µs (model bench at the crossing). At fast, hot and low supply the ring's gain
+  of 2.6 to 3.6 /V with the down current gives g of 0.62 to 0.87, over the plan's 0.5 (worked
+  from the ring and pump benches at the crossing, with C1 + C2 at 0.8 of nominal). The reference must keep g within 0.14 to
+  0.5 over the crossings as well as the corners, for example a resistor-defined current with a
+  smaller temperature-following part. The change reaches every loop run, so it waits for a run
+  of the whole loop at every corner. Listed in signoff/pending.
+
 ## Detector and output buffer
 
 - **early stuck high.** The transmission-gate instances had drain, gate and source in the wrong
@@ -196,6 +207,55 @@ signoff/pending or below under attempts.
 - **Bench cost (open).** Five offsets need five reference intervals, 178,728 time points at tt
   against 136,923 before, about 90 CPU-minutes a corner.
 
+## Noise budget
+
+- **Kicks bunched on a few phases.** The 20 kicks fell on 7 phases of the cycle, because their
+  spacing assumed a 250 ps period where the ring ran at 246.4 ps. A 1.5 ns run now measures the
+  period first.
+- **`.noise` took 208 s.** Every noise point repeats the operating point, with gmin stepping on the
+  models' internal nodes, at 1.25 s each. The converters and the reference buffer were taken out
+  of the noise deck, and stage 3 stands for stages 2 to 4. The run now takes 22 to 44 s.
+- **Pump noise counted twice over.** Taken as white over the 54 ps on-time, it ignored the
+  spectrum's roll-off. The measured spectrum is now weighted by the window up to 100 GHz, which
+  took the pump and filter part at tt from 0.44 to 0.35 ps.
+- **Reference noise followed only 0.28 of a slow shift.** The reference edge also ends the previous
+  cycle at the PFD. The recurrence now starts one cycle earlier, and a unit test checks that the
+  output follows a slow reference.
+- **Ring over its share of the budget (open).** The ring gives 2.31 to 2.38 ps against its 1.2 ps
+  share, because its white noise of about 1.1 ps a cycle adds up over the 16 cycles between
+  injections. The total, 2.34 to 2.42 ps, stays within the 3 ps row (noise budget at tt, ss and ff,
+  an estimate).
+
+## Injection bench
+
+- **Warm run stopped at a 4 ps step** ("timestep too small" at the reference driver's input) with
+  trap or gear. The driver's 200 Ω into the wire load is a stiff pole, so warm runs stay at 2 ps.
+- **No fb edge at N = 16.** The first window follows source cycle 15, not 16, as a long run from
+  rest showed. The table was corrected, and every run checks its fb edge.
+- **Run ended before the decision settled** at N = 16, slow end, and at ss. early moves for 30 ps
+  after the window closes, and a late reference delays the close. early is read 45 ps after the
+  close, and the stop follows the later edge.
+- **Reruns to reach the pump's balance.** With injection on, fb moves about 2.5 ps as the load on
+  s4 changes, so the PFD error does not follow the reference one for one. A line through each
+  case's injected runs now places the reference.
+- **Wrong balance for one seed at tt** (11.1 ps instead of 16.5 ps). The charge run's fb edge came
+  too soon after the PFD's reset released. Edges are now placed 0.06 ns after the release.
+- **div_en pulled low for 15 ps** at the start of runs from a snapshot, because its source restarted
+  at zero. The source is held high.
+- **Far step decided wrongly** (a search ended on code 31 instead of 44), because code 32's balance
+  was guessed from code 64's. Every visited code now gets its own charge runs.
+- **Code 0 flagged as unbalanced.** It balances at −41.5 ps, past the trim law's −22.7 ps.
+  Unbalanced now means no balance within ±60 ps, outside the select window.
+- **Static error of −5 to −8 ps after trim at every corner (open).** The detector races the two
+  pairs at the mux's inputs, but the mux carries the reference pair's edge to its output 6 to 9 ps
+  sooner than the ring pair's, so the trim cannot see that part. See static_error, attempt 1.
+- **No pump balance for one seed in three at a window end (open).** The clamp taps divide vdd
+  and sit 2.7 to 26 mV outside the window's ends, so with its amplifier's mismatch a clamp
+  conducts there (operating points of the seed's pump: tt seed 3 sinks 2.0 µA at the slow end,
+  ss seed 1 sources 28 µA at the fast end, ff seed 3 sinks 284 µA at the slow end).
+- **Planted fault too weak at first.** 15 fF on the detector's ref_clk moved the codes to 2 to 8
+  but to no rail. Swapping the reference converter's inputs drives every search to code 0.
+
 ## Calibration logic
 
 - **Trim search moved the wrong way.** The search kept a bit when the detector read early, so the
@@ -240,6 +300,17 @@ signoff/pending or below under attempts.
   charge shared into C2) is not yet found.
 - **Path offset disagrees with the loop's preset.** The open-loop block run gives +0.95 ps at tt,
   the loop bench's one-edge path measurement −4.5 ps at N = 16. Open.
+
+## Crossings and wire load
+
+- **Divider, detector and pump decks refuse the passives crossings.** Their own text sets no
+  resistor or capacitor, so signoff rejects res_scale and cap_scale for them. The divider and the
+  detector hold no passives, and the pump's filter is scaled inside its cell, so the model bench,
+  whose block runs carry the filter, stands for the pump at those crossings.
+- **Kappa run of the model bench stopped at ff, 105 °C and 0.665 V (open).** The probe, which ends
+  before the first fb edge in the faster bands, extrapolates that edge from the clk edges it saw,
+  and here it predicted 3.388 ns where the edge came at 3.115 ns, one ring period early. The probe
+  should run on until it sees the edge. The same check stopped the kappa sweep at ff once before.
 
 ## Sign-off run
 
@@ -379,4 +450,24 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
 - **Figure.** 0.257 mV at tt, at an early injected edge of band 0's fast end, so the row is met,
   and 0.477 mV at ff. The first figure's baseline was the ripple's trough while vctrl still
   drifted on the hold.
+
+### static_error, attempt 1
+
+- **What was built.** The injection bench with the detector-driven trim search at the pump's
+  balance, three seeds a case, N = 12 and 16, both window ends (no circuit change).
+- **Figure.** Not given by the bench, because one seed in three has no pump balance. Over the
+  balanced seeds |mean| + 3σ is 8.31 ps at tt, 10.70 ps at ss and 6.78 ps at ff against 2 ps, with
+  means of −5 to −8 ps and σ of 0.13 to 0.82 ps (injection bench, schematic, seeds 1 to 3).
+- **Cause.** The mux pairs' own delay difference, downstream of the detector's sampling point.
+  Converters scaled 12 times (a copy, not taken) gave 9.75 ps at tt, so the detector's mismatch is
+  not the limit.
+- **Next.** Sample the ring pair's and the reference pair's edges where the mux has passed them,
+  or match the mux's two pairs so their delays agree within a picosecond.
+
+### trim_unbalanced, attempt 1
+
+- **Figure.** 2 of 12 seed and case pairs at every corner (injection bench, three seeds).
+- **Cause.** The pump's clamps sit within 27 mV of the window's ends and conduct there with their
+  amplifiers' mismatch.
+- **Next.** Move the clamp taps further outside the window, or widen the window's margin to them.
 

@@ -25,6 +25,7 @@ g_estimate of each model run and, as the rows' figures, the worst of them:
 |---|---|
 | lock_time_us | Longest lock time over N = 12, 14, 16 and closure phases 0, ±T/2 and ±0.9T (T = 4 ns) |
 | supply_jitter_ps | Largest peak-to-peak jitter over N = 12, 14, 16 under a 10 mV peak, 20 MHz supply ripple |
+| rj_ps | Random jitter estimate at N = 16, 10 kHz to 125 MHz, from the noise budget (see the noise budget's guide) |
 | block_cpu_s | CPU time of all the block runs |
 
 A lock run that ends without lock counts at its whole length, 20 µs, so lock_time_us fails its
@@ -84,7 +85,9 @@ includes the kappa bench's operating points.
 | kappa probe and open-loop run | 274 | 279 | 265 |
 | All block runs | 698 | 672 | 700 |
 
-The model runs take well under a second each, and building the model about 40 s. The loop bench
+The model runs take well under a second each, and building the model about 40 s. The noise
+budget starts once the parameter file is written and runs beside the model's build and runs, two
+ngspice runs at a time, for about 200 to 265 s of CPU a corner. The loop bench
 takes the ring's frequencies from its own preset and runs every other block run beside its loop
 runs.
 

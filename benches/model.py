@@ -142,12 +142,21 @@ def main():
         raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
     start = cpu_seconds()
 
-    # measure the blocks and write the parameter file
+    # find the ring's operating point first, so that the noise runs go beside the other block runs
     progress(f"block runs at {corner.name}")
-    values, cost, notes = blocks.measure(corner)
-    for run, cpu in cost.runs.items():
+    ring_cost = blocks.Cost()
+    frequencies = blocks.ring_frequencies(corner, ring_cost)
+    point = noise_budget.ring_point({f"ring_b{band}_{end}_hz": frequencies[band, below]
+                                     for band in blocks.BANDS for end, below in blocks.ENDS.items()} | {"vdd_v": corner.vdd})
+    progress(f"noise runs in band {point.band} at {point.vctrl:.4f} V")
+    noise_pool = concurrent.futures.ThreadPoolExecutor(1)
+    noise_job = noise_pool.submit(noise_budget.measure_point, corner, point)
+
+    # measure the other blocks and write the parameter file
+    values, cost, notes = blocks.measure(corner, frequencies)
+    for run, cpu in (ring_cost.runs | cost.runs).items():
         print(f"block_{run}_cpu_s = {cpu:.1f}")
-    print(f"block_cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"block_cpu_s = {sum(ring_cost.runs.values()) + sum(cost.runs.values()):.1f}")
     for key in KEYS:
         if key not in TEXT_KEYS:
             print(f"{key} = {values[key]:.6g}")
@@ -157,11 +166,6 @@ def main():
     params = corner.folder / "params.txt"
     write_measured(corner, values, notes, params)
     progress(f"wrote {params}")
-
-    # estimate the random jitter beside the model's runs, from the same parameters
-    progress("noise budget")
-    noise_pool = concurrent.futures.ThreadPoolExecutor(1)
-    noise_job = noise_pool.submit(noise_budget.budget, corner, values)
 
     # build and run the model
     executable = build_model(corner.folder)
@@ -180,10 +184,11 @@ def main():
         print(f"supply_jitter_ps = {value:.4f}")
         progress(f"worst supply jitter from {name}")
 
-    # random jitter
+    # random jitter from the noise runs and the parameters
     noise_failures = []
+    progress("noise budget")
     try:
-        noise_budget.report(noise_job.result())
+        noise_budget.report(noise_budget.budget(corner, values, noise_job.result()))
     except (SimulationError, MeasurementError) as error:
         noise_failures.append(f"noise budget: {error}")
     noise_pool.shutdown()

@@ -404,17 +404,19 @@ def corner_temperature(corner):
     return float(match[1]) + 273.15
 
 
-def budget(corner, values):
-    """The noise budget at the corner from the model's parameter values; returns the figures by name."""
-    point = ring_point(values)
-    kvco = math.log(values[f"ring_b{point.band}_fast_hz"] / values[f"ring_b{point.band}_slow_hz"]) / (
-        values["vctrl_slow_v"] - values["vctrl_fast_v"])
-    capacitance = values["c1_f"] + values["c2_f"]
-    g = kvco * values["icp_dn_a"] / (capacitance * FREF)
-    a = filter_share(values["r_ohm"], values["c1_f"], values["c2_f"], 1 / FREF)
-    loop = noise.Loop(RATIO, values["kappa"], g, a)
-    progress(f"{corner.name}: band {point.band}, vctrl {point.vctrl:.4f} V, Kvco,rel {kvco:.3f} /V, g {g:.4f}, "
-             f"a {a:.3f}, kappa {values['kappa']:.4f}")
+@dataclass
+class Measured:
+    point: object
+    ring: object
+    period: float
+    pump_spectrum: object
+    buffer: tuple
+    reference: tuple
+    cost: dict
+
+
+def measure_point(corner, point):
+    """Every noise and sensitivity run at the ring's operating point; needs no parameter but the point."""
     cost = {}
 
     # ring
@@ -434,6 +436,32 @@ def budget(corner, values):
         pump_spectrum, cost["pump"] = pump_noise(corner, point.vctrl)
         buffer_variance, buffer_flicker, cost["buffer"] = output_buffer(corner)
         reference_variance, reference_flicker, cost["reference"] = reference_job.result()
+    return Measured(point, ring, period, pump_spectrum, (buffer_variance, buffer_flicker),
+                    (reference_variance, reference_flicker), cost)
+
+
+def budget(corner, values, measured=None):
+    """The noise budget at the corner from the model's parameter values; returns the figures by name.
+
+    measured: the runs of measure_point, when they were started ahead of the parameter file.
+    """
+    point = ring_point(values)
+    if measured is None:
+        measured = measure_point(corner, point)
+    elif (measured.point.band, round(measured.point.vctrl, 6)) != (point.band, round(point.vctrl, 6)):
+        raise MeasurementError(f"the noise runs were made in band {measured.point.band} at {measured.point.vctrl:.4f} V, "
+                               f"not at the parameters' band {point.band} at {point.vctrl:.4f} V")
+    kvco = math.log(values[f"ring_b{point.band}_fast_hz"] / values[f"ring_b{point.band}_slow_hz"]) / (
+        values["vctrl_slow_v"] - values["vctrl_fast_v"])
+    capacitance = values["c1_f"] + values["c2_f"]
+    g = kvco * values["icp_dn_a"] / (capacitance * FREF)
+    a = filter_share(values["r_ohm"], values["c1_f"], values["c2_f"], 1 / FREF)
+    loop = noise.Loop(RATIO, values["kappa"], g, a)
+    progress(f"{corner.name}: band {point.band}, vctrl {point.vctrl:.4f} V, Kvco,rel {kvco:.3f} /V, g {g:.4f}, "
+             f"a {a:.3f}, kappa {values['kappa']:.4f}")
+    ring, period, pump_spectrum, cost = measured.ring, measured.period, measured.pump_spectrum, dict(measured.cost)
+    buffer_variance, buffer_flicker = measured.buffer
+    reference_variance, reference_flicker = measured.reference
     on_time = values["pfd_reset_s"]
     icp = values["icp_dn_a"]
     pump_frequency, pump_psd, pump = pump_spectrum

@@ -49,6 +49,8 @@ def table():
     pending = pending_rows()
     # signoff names the netlist that a bench read, but the model's and the logic's figures come from the model
     sources = {"model": "model, parameters from the schematic", "logic": "RTL on the model"}
+    # the random jitter is a linear noise budget of schematic runs, not a model run
+    estimates = {"random_jitter", "random_jitter_stretch"}
     lines = ["| Row | Run | Limit | Worst | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         name, bench = row["name"], row["figure"].split(".")[0]
@@ -62,7 +64,7 @@ def table():
             if name in pending:
                 status += ", listed in signoff/pending"
             lines.append(f"| {name} | {bench} | {limit(row)} {unit} | {float(worst['value']):.4g} {unit} | {worst['where']} | "
-                         f"{sources.get(bench, worst['netlist'])} | {status} |")
+                         f"{'estimate, noise budget of the schematic' if name in estimates else sources.get(bench, worst['netlist'])} | {status} |")
         else:
             lines.append(f"| {name} | {bench} | {limit(row)} {unit} | | | | not measured: {pending.get(name, 'no value in the last run')} |")
     return "\n".join(lines)

@@ -38,11 +38,11 @@ signoff/pending and printed by CI.
 | power | loop | ≤ 11 mW | 1.033 mW | tt | schematic | met |
 | lock_typical | loop | ≥ 3  | 3  | tt | schematic | met |
 | lock_corners | loop | ≥ 3  | 3  | tt | schematic | met |
-| model_agreement | loop | ≤ 20 % | 61.73 % | tt | schematic | missed, listed in signoff/pending |
+| model_agreement | loop | ≤ 20 % | 61.78 % | tt | schematic | missed, listed in signoff/pending |
 | pushing | ring | ≤ 0.15 %/% | 0.04651 %/% | tt | schematic | met |
 | supply_jitter | model | ≤ 20 ps | 3.015 ps | ff | model, parameters from the schematic | met |
 | supply_jitter_stretch | model | ≤ 12 (stretch) ps | 3.015 ps | ff | model, parameters from the schematic | stretch |
-| static_error | injection | ≤ 2 ps | | | | not measured: the injection bench (mux, select path, detector and pump over seeds) is not built yet |
+| static_error | injection | ≤ 2 ps | | | | not measured: attempt 1: not given, because one seed in three has no pump balance at a window end (trim_unbalanced); over the balanced seeds 8.31 ps at tt, 10.70 at ss, 6.78 at ff against 2 (3 seeds); the trim leaves the injected edge 5 to 8 ps early at the mux output, from the mux pairs' delay difference, which the detector does not see |
 | static_error_untrimmed | injection | reported (stretch) ps | | | | not measured: no value in the last run |
 | lock_time | model | ≤ 3 us | 2.416 us | ff | model, parameters from the schematic | met |
 | logic_bench | logic | ≤ 0  | 0  | tt | RTL on the model | met |
@@ -53,28 +53,33 @@ signoff/pending and printed by CI.
 | setup_slack_fast | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
 | hold_slack_fast | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
 | route_violations | flow | ≤ 0  | | | | not measured: the logic has not been through the OpenROAD flow yet |
-| random_jitter | model | ≤ 3 ps | | | | not measured: the model bench's noise budget (.noise, impulse sensitivity and budget script) is not built yet, so it prints no rj_ps |
-| random_jitter_stretch | model | ≤ 2.5 (stretch) ps | | | | not measured: no value in the last run |
+| random_jitter | model | ≤ 3 ps | 2.416 ps | ss | estimate, noise budget of the schematic | met |
+| random_jitter_stretch | model | ≤ 2.5 (stretch) ps | 2.416 ps | ss | estimate, noise budget of the schematic | stretch |
 | kappa_max_abs | kappa | ≤ 0.15  | 0.1022  | tt | schematic | met |
 | vctrl_dip | kappa | ≤ 0.5 mV | 0.257 mV | tt | schematic | met |
 | divider_fmax | divider | ≥ 4 GHz | 8.5 GHz | tt | schematic | met |
 | ring_clamp | ring | ≤ 100 (stretch) GHz | 6.539 GHz | ff | schematic | stretch |
 | pushing_ripple | ripple | ≤ 0.15 %/% | 0.02456 %/% | tt | schematic | met |
+| trim_on_rail | injection | ≤ 0  | 0  | tt | schematic | met |
+| trim_unbalanced | injection | ≤ 0  | 2  | tt | schematic | missed, listed in signoff/pending |
 <!-- end of results -->
 
-The table is written by scripts/results.py from the full sign-off run of commit 8d749b7 on a
-clean clone, at tt, ss and ff. Every transistor figure is from the schematic, and lock_time and
-supply_jitter are from the loop model with its parameters from block runs at each corner. The loop
-rows come from whole transistor loops of 22 compared reference cycles after a warm start, one run
-each for N = 12, 14 and 16 at every corner, so the specification's two-run substitute is not
-used. The kappa rows are judged at tt, and the sweep at ss and ff runs outside CI. That run ended
-SIGNOFF FAIL on one item: the planted pump fault was not counted as caught, because the model bench
-exited with an error when no run locked, and signoff takes a crash for no catch. The commit after
-it makes the model bench count a run that never locks at its whole length (20 µs), so lock_time
-fails as a measured miss, reorders the configuration's rows so that the kappa sweep starts beside
-the loop runs, and brings the documents up to the run. doc/design.md gives the loop's figures at every
-corner and the kappa bench's figures, doc/model_bench.md the model's, and doc/failures.md the
-attempts at the missed rows.
+The table is written by scripts/results.py from the full sign-off run of commit cb0e26e on a
+clean clone, at tt, ss and ff, which ended SIGNOFF OPEN after 113 minutes on 8 cores. Every
+transistor figure is from the schematic. lock_time and supply_jitter are from the loop model with
+its parameters from block runs at each corner, and random_jitter is an estimate from a linear noise
+budget of schematic runs (.noise and the ring's impulse sensitivity), not from a noisy transient.
+The loop rows come from whole transistor loops of 22 compared reference cycles after a warm start,
+one run each for N = 12, 14 and 16 at every corner, so the specification's two-run substitute is
+not used. The kappa rows are judged at tt, and the sweep at ss and ff runs outside CI. The
+injection bench runs three mismatch seeds a case in CI. Its static_error row has no figure,
+because one seed in three has no pump balance at a window end, and its figures over the balanced
+seeds are in signoff/pending. The commit after that run changes only documents, tests, the crossing and
+results scripts, and the model bench's order of runs: the noise runs now start beside the block
+runs, which gave the same figures at tt and ss (`make model`). doc/design.md gives the loop's figures at every corner and the kappa bench's, the
+injection bench's and the noise budget's figures, doc/model_bench.md the model's, doc/crossings.md
+and doc/wireload.md the crossing and wire-load runs, and doc/failures.md the attempts at the missed
+rows.
 
 ## Setting up and running
 
@@ -115,12 +120,11 @@ the injection bench runs the detector's trim search over mismatch seeds and meas
 edge's static error (doc/injection.md).
 
 A full sign-off run is well over the half hour aimed at, because each whole-loop chain (presets,
-warm runs, trials and a main run of about 24 CPU-minutes) takes about 46 CPU-minutes, nine of
-them side by side, and the kappa sweep takes about 90 CPU-minutes. The run of commit 8d749b7
-took 113 minutes on 8 cores. Its kappa sweep started only after the short benches, and the
-planted faults' reruns took the last eight minutes. The sweep of the kappa bench at ss and ff is run with `make kappa CORNER=ss` (and
-ff) outside CI. pytest, scipy and matplotlib are installed with pip by .ci/run and by
-`make setup`.
+warm runs, trials and a main run of about 25 CPU-minutes) takes 37 to 49 CPU-minutes, nine of
+them side by side, and the kappa sweep takes about 90 CPU-minutes. The run of commit cb0e26e
+took 113 minutes on 8 cores: 101 minutes for the benches and 11 for the planted faults' reruns.
+The sweep of the kappa bench at ss and ff is run with `make kappa CORNER=ss` (and ff) outside CI.
+pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setup`.
 
 ## Layout of the project
 

@@ -328,6 +328,12 @@ signoff/pending or below under attempts.
   never locks now counts at its whole length, 20 µs, so the row fails as a measured miss, and the
   bench exits with an error only when the model itself cannot run.
 
+- **Planted faults' reruns grew from 8.3 to 11.3 minutes** in the full sign-off run of commit
+  cb0e26e, because the model bench, which the pump fault reruns at every corner, summed its noise
+  budget only after its block runs. The noise runs now start as soon as the ring's frequencies are
+  known, beside the other block runs. `make model` at tt and ss side by side then took 546 and
+  555 s of wall time with the same figures.
+
 ## Attempts at missed limits
 
 Each attempt names its run. All are whole-transistor loop runs on the schematic, in the loop bench

@@ -138,6 +138,10 @@ runs (load average about 6 on 8 cores).
 | ngspice runs, CPU time of the children (s) | 142, 701 | 146, 702 | 136, 707 |
 | Wall time with 3 runs at once (min:s) | 4:24 | 4:32 | 4:27 |
 
+The bench in the full sign-off run of commit cb0e26e gave the same figures over the balanced seeds
+(8.31, 10.70 and 6.78 ps after trim, unbalanced 2 and trim_on_rail 0 at every corner), with 720,
+711 and 794 s of CPU at tt, ss and ff.
+
 At tt the chosen codes and the static errors after and before trim were:
 
 | Case | Seed 1 | Seed 2 | Seed 3 | Mean and σ after trim (ps) |

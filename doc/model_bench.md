@@ -86,8 +86,9 @@ includes the kappa bench's operating points.
 | All block runs | 698 | 672 | 700 |
 
 The model runs take well under a second each, and building the model about 40 s. The noise
-budget starts once the parameter file is written and runs beside the model's build and runs, two
-ngspice runs at a time, for about 200 to 265 s of CPU a corner. The loop bench
+budget's runs start as soon as the ring's frequencies give the operating point at N = 16, beside
+the other block runs, two ngspice runs at a time, for about 200 to 290 s of CPU a corner. The
+budget itself is summed once the parameter file is written. The loop bench
 takes the ring's frequencies from its own preset and runs every other block run beside its loop
 runs.
 

@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop import SimulationError, initial_conditions, parse_snapshot, snapshot_commands, vector  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.static import (bracketed_root, equilibrium_time, idle_corrected_charge, search_codes,  # noqa: E402
@@ -99,10 +100,6 @@ BLOCKS = ("ref_buffer", "mux_stage", "delay_stage", "ring_to_cmos", "divider", "
 
 SAVED = ["ref_src", "ref_p", "ref_n", "s4p", "s4n", "s1p", "s1n", "ref_pfd", "fb", "sel", "det_win", "early",
          "xdet.ref_clk", "xdet.ring_clk"]
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or measured nothing."""
 
 
 class Unbalanced(MeasurementError):
@@ -361,39 +358,6 @@ def bench_lines(corner, case, vbn, names, reference_ns, release_ns, reset_releas
               "Nearly_n early_b early 0 0 nmos_rvt l=20n nfin=2", "Nearly_p early_b early vdd vdd pmos_rvt l=20n nfin=2",
               "Cearly early_b 0 {wire_cap}"]
     return lines
-
-
-def vector(name):
-    return name if name.startswith("i(") else f"v({name})"
-
-
-def initial_conditions(voltages):
-    pairs = [f"v({node})={value:.9g}" for node, value in voltages]
-    return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-
-
-def snapshot_commands(nodes):
-    return ["let last = length(time) - 1", "print time[last]"] + [f"print v({node})[last]" for node in nodes]
-
-
-def parse_snapshot(log, nodes, stop_ns):
-    end = re.search(r"(?m)^time\[last\]\s*=\s*(\S+)", log)
-    if not end:
-        raise SimulationError("the snapshot's time was not printed")
-    if abs(float(end[1]) * 1e9 - stop_ns) > 1e-3:
-        raise SimulationError(f"the snapshot was taken at {float(end[1]) * 1e9:.4f} ns, not at {stop_ns:.4f} ns")
-    found = {}
-    for match in re.finditer(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)\s*$", log):
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            raise SimulationError(f"the snapshot of {match[1]} reads {match[2]!r}") from None
-    missing = [node for node in nodes if node not in found]
-    if missing:
-        raise SimulationError(f"the snapshot lacks {len(missing)} nodes, {missing[0]} first")
-    if not all(math.isfinite(found[node]) for node in nodes):
-        raise SimulationError("the snapshot holds a voltage that is not finite")
-    return {node: found[node] for node in nodes}
 
 
 def deck_text(corner, title, subcircuit_text, lines, ics, control):

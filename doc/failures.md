@@ -334,6 +334,12 @@ signoff/pending or below under attempts.
   known, beside the other block runs. `make model` at tt and ss side by side then took 546 and
   555 s of wall time with the same figures.
 
+- **A 3 ps step for the kappa bench, tried to cut its time, was not taken.** Against the 2 ps step of
+  the sign-off run at tt, band 0's fast end and band 7's slow end moved their fb edges by 1.4 to
+  2.2 ps with a spread of ±0.4 ps between the offsets, enough to move κ by about 0.02. A looser
+  reltol (2e-3 and 5e-3) gave no speed on a whole-core run (50.2 and 50.3 s against 51.0 s), so
+  neither went in.
+
 ## Attempts at missed limits
 
 Each attempt names its run. All are whole-transistor loop runs on the schematic, in the loop bench

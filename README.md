@@ -74,9 +74,10 @@ one run each for N = 12, 14 and 16 at every corner, so the specification's two-r
 not used. The kappa rows are judged at tt, and the sweep at ss and ff runs outside CI. The
 injection bench runs three mismatch seeds a case in CI. Its static_error row has no figure,
 because one seed in three has no pump balance at a window end, and its figures over the balanced
-seeds are in signoff/pending. The commit after that run changes only documents, tests, the crossing and
-results scripts, and the model bench's order of runs: the noise runs now start beside the block
-runs, which gave the same figures at tt, ss and ff (`make model`). doc/design.md gives the loop's figures at every corner and the kappa bench's, the
+seeds are in signoff/pending. The commits after that run change only documents, tests, the crossing and
+results scripts, the model bench's order of runs (the noise runs now start beside the block runs)
+and the injection bench's snapshot helpers, now taken from the loop bench. `make model` at tt, ss
+and ff and `make injection` at tt gave the same figures after them. doc/design.md gives the loop's figures at every corner and the kappa bench's, the
 injection bench's and the noise budget's figures, doc/model_bench.md the model's, doc/crossings.md
 and doc/wireload.md the crossing and wire-load runs, and doc/failures.md the attempts at the missed
 rows.

@@ -7,7 +7,7 @@ JOBS ?= 3
 BASELINE ?= build/signoff/mdll/spec/values.csv
 BASELINE_LABEL ?= the last full sign-off run in build/signoff
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic plots phase-noise crossings wireload clean
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic bringup kappa-sweep loop-whole plots phase-noise crossings wireload clean
 
 all: build test
 
@@ -40,6 +40,13 @@ pending:
 ring ripple divider pump detector loop kappa model injection:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim_$@_$(CORNER)
 
+# Every band of the kappa bench, and every ratio of the loop as the whole transistor loop, outside CI
+kappa-sweep:
+	KAPPA_BANDS=all signoff sim $(CONFIG) kappa --corner $(CORNER) --out build/sim_kappa_sweep_$(CORNER)
+
+loop-whole:
+	LOOP_WHOLE=all signoff sim $(CONFIG) loop --corner $(CORNER) --out build/sim_loop_whole_$(CORNER)
+
 # Loop model executable, for runs by hand
 model-executable:
 	mkdir -p build/model
@@ -53,6 +60,10 @@ model-params:
 # Logic bench outside signoff
 logic:
 	$(PYTHON) benches/logic.py
+
+# Bring-up bench outside signoff: the C driver through Verilator DPI
+bringup:
+	$(PYTHON) benches/bringup.py
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -189,10 +189,12 @@ while $trial < 17
 end
 
 * report the switching point and the undecided range
+* A decision that never changes is a figure, not a failed run, so its row reads it.
 if $lo = -100 | $hi = 100
-  echo "error: early never flips between -10 and 10 ps"
-  set fail = 1
+  echo "decision_flips = 0"
+  echo "early does not flip between -10 and 10 ps, so no offset is given"
 else
+  echo "decision_flips = 1"
   let offset = ($lo + $hi) / 2
   let resolution = $hi - $lo
   if $unsteady_max > -100

@@ -23,7 +23,11 @@ from measure.waveform import Waveform  # noqa: E402
 RATIO = 12
 CORE_FILE = ROOT / "circuits" / "mdll_core.sp"
 BANDS = range(8)
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
+
+# The sign-off run takes the bands that bound |kappa|, band 0 (most positive) and band 7 (most
+# negative) in the full sweep at tt; KAPPA_BANDS=all gives every band.
+BOUNDING_BANDS = (0, 7)
 
 # hold1, hold0 of each window end, and the window end below vdd
 ENDS = {"fast": (1, 1, 0.44), "slow": (1, 0, 0.36)}
@@ -341,10 +345,27 @@ def measure_end(corner, band, end):
     return found, result
 
 
+def chosen_bands(text):
+    """Bands to sweep: the bounding bands by default, every band for 'all', or a comma-separated list."""
+    text = text.strip()
+    if not text:
+        return BOUNDING_BANDS
+    if text == "all":
+        return tuple(BANDS)
+    try:
+        bands = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise SimulationError(f"KAPPA_BANDS must be 'all' or bands such as '0,7', not {text!r}") from None
+    if not bands or any(band not in BANDS for band in bands):
+        raise SimulationError(f"KAPPA_BANDS names a band outside 0 to 7: {text!r}")
+    return bands
+
+
 def main():
     corner = Corner.from_environment()
-    runs_at_once = min(3, int(os.environ.get("KAPPA_PARALLEL_RUNS", PARALLEL_RUNS)))
-    cases = [(band, end) for band in BANDS for end in ENDS]
+    runs_at_once = min(PARALLEL_RUNS, int(os.environ.get("KAPPA_PARALLEL_RUNS", PARALLEL_RUNS)))
+    cases = [(band, end) for band in chosen_bands(os.environ.get("KAPPA_BANDS", "")) for end in ENDS]
+    print(f"kappa: {len(cases)} cases at {corner.name}, {runs_at_once} at a time", file=sys.stderr, flush=True)
     # stop at the first failure rather than finish the sweep
     with concurrent.futures.ThreadPoolExecutor(runs_at_once) as pool:
         futures = {pool.submit(measure_end, corner, *case): case for case in cases}

@@ -54,8 +54,20 @@ SPUR_CYCLES = 8
 DIP_CYCLES = 8
 PARALLEL_RUNS = 3
 STEP_RATIO = 16
-TRIALS = 4
-TRIAL_TOLERANCE_PS = 1.0
+
+# Ratios run as the whole transistor loop at each corner. The others take the specification's
+# two-run substitute: a settling run with the ring, divider and mux behavioural, fitted to the
+# preset's ring runs, and ten reference cycles of the whole core started near lock.
+# LOOP_WHOLE=all runs every ratio whole.
+WHOLE_RATIOS = {"tt": (12, 14, 16)}
+SUBSTITUTE_CYCLES = 10
+SUBSTITUTE_OFFSET_PS = 5.0
+
+# behavioural ring: sample-and-hold rate while a pulse is on (1/s), pulse width and the fb pulse's
+# hold-off after the injection (ns)
+SAMPLE_RATE = 3e12
+SAMPLE_NS = 0.005
+FB_HOLD_NS = 0.08
 
 
 @dataclass(frozen=True)
@@ -396,19 +408,6 @@ def vctrl_correction(target_ps, measured_ps, slope_ps_per_v):
     return (target_ps - measured_ps) / slope_ps_per_v
 
 
-def refined_correction(target_ps, before, after, estimate_ps_per_v):
-    """The next vctrl move by the secant through two (move, error) points.
-
-    Falls back on the estimated slope when the two moved the error the other way or not at all.
-    Returns the move and the slope it used.
-    """
-    (shift_before, error_before), (shift_after, error_after) = before, after
-    slope = (error_after - error_before) / (shift_after - shift_before) if shift_after != shift_before else 0.0
-    if not (math.isfinite(slope) and slope * estimate_ps_per_v > 0):
-        slope = estimate_ps_per_v
-    return shift_after + vctrl_correction(target_ps, error_after, slope), slope
-
-
 def ring_average(time, signal, center_s, period_s):
     """Mean of a signal over one period centred on a time, clear of the ring-rate ripple."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -607,17 +606,18 @@ def realign(corner, setup, warm, shift_v, nodes):
     return Warm(parse_snapshot(run.log, nodes, stop), errors, samples, warm.snapshot["xcore.vctrl"] + shift_v, run)
 
 
-def main_edges():
+def main_edges(compared=COMPARED_CYCLES, stepped=False):
     """Reference edges of a run that starts SNAPSHOT_AFTER_NS after a reference edge (ns).
 
     The first edge after the start only realigns the ring, with the PFD still held in reset,
-    so that the first compared cycle runs whole at the corrected vctrl.
+    so that the first compared cycle runs whole at the corrected vctrl. A stepped run goes on
+    after the compared cycles with the reference moved by STEP_PS, one cycle later and for
+    STEP_AFTER_CYCLES more.
     """
-    return reference_edges(-SNAPSHOT_AFTER_NS, COMPARED_CYCLES + 3)
-
-
-def step_edges():
-    return reference_edges(-SNAPSHOT_AFTER_NS, STEP_AFTER_CYCLES + 3, step_index=2)
+    settled = compared + 3
+    if not stepped:
+        return reference_edges(-SNAPSHOT_AFTER_NS, settled)
+    return reference_edges(-SNAPSHOT_AFTER_NS, settled + STEP_AFTER_CYCLES + 1, step_index=settled)
 
 
 def from_snapshot(corner, setup, name, snapshot, edges, stop_ns, reset_release_ns, nodes=()):
@@ -652,19 +652,29 @@ class Outcome:
     realign_shift_v: float
     warm: Warm
     slope_ps_per_v: float
-    trial_slope_ps_per_v: float
     shift_v: float
-    trials: list
+    target_ps: float
+    compared: int
     main: object
-    step: object
+    step_from_ns: object
     usage: dict
+    behaviour: object = None
 
 
-def settle(corner, setup, frequencies, nodes):
-    """Warm start, correction, settling run and phase step of one ratio."""
+def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=False, substitute=False):
+    """Warm start, correction and settling run of one ratio, with the phase step where stepped.
+
+    A substitute ratio runs the behavioural settling run beside its warm start, and starts its
+    transistor cycles SUBSTITUTE_OFFSET_PS from the balance that the behavioural run settled at.
+    """
     usage = {}
     setup, reset_ps, path_ps, kick, preset_runs = preset_phase(corner, setup)
     usage["preset"] = combined_usage(preset_runs)
+    behaviour_pool = concurrent.futures.ThreadPoolExecutor(1)
+    behaviour = None
+    if substitute:
+        band_ends = tuple(frequencies[setup.band, below] for below in WINDOW_BELOW_VDD)
+        behaviour = behaviour_pool.submit(behavioural_settle, corner, setup, band_ends, reset_ps, path_ps)
     warm = warm_start(corner, setup, kick, nodes)
     usage["warm"] = run_usage(warm.run)
 
@@ -676,54 +686,176 @@ def settle(corner, setup, frequencies, nodes):
     first_warm, warm = warm, realign(corner, setup, warm, moved, nodes)
     usage["realign"] = run_usage(warm.run)
 
-    # correct the rest so that the first compared error is the intended one
-    shift, trial_slope = vctrl_correction(START_ERROR_PS, warm.errors_ps[-1], slope), slope
-    edges = main_edges()
-    points, trial_runs = [], []
+    # correct the rest from the realignment's own last error
+    # The realignment settles every node at the moved vctrl, so the small move left after it
+    # leaves no start step worth a trial run.
+    found = behaviour.result() if behaviour is not None else None
+    behaviour_pool.shutdown()
+    target_ps = START_ERROR_PS if found is None else found.settled_ps + SUBSTITUTE_OFFSET_PS
+    shift = vctrl_correction(target_ps, warm.errors_ps[-1], slope)
 
-    # run the first cycle alone until its error is close, then settle from the same move
-    # The pre-run's last error belongs to the cycle before the snapshot and can still alternate,
-    # so only the trials' own errors enter the secant.
-    for _ in range(TRIALS):
-        data, run = from_snapshot(corner, setup, f"trial{len(trial_runs)}_n{setup.ratio}", moved_snapshot(warm.snapshot, shift),
-                                  edges[:4], edges[2] + 0.3, RESET_RELEASE_NS)
-        trial_runs.append(run)
-        points.append((shift, first_error_ps(corner, data)))
-        if abs(points[-1][1] - START_ERROR_PS) <= TRIAL_TOLERANCE_PS:
-            break
-        if len(points) == 1:
-            shift += vctrl_correction(START_ERROR_PS, points[-1][1], slope)
-        else:
-            shift, trial_slope = refined_correction(START_ERROR_PS, points[-2], points[-1], slope)
-    usage["trial"] = combined_usage(trial_runs)
-
-    # settle from the corrected snapshot and keep the end for the step
-    # Only the ratio that takes the step saves every node, which costs about 10 % of a run's CPU.
-    stop = edges[-1] + SNAPSHOT_AFTER_NS
-    stepped = setup.ratio == STEP_RATIO
+    # settle from the corrected snapshot, and step the reference phase in the same run once it has settled
+    edges = main_edges(compared, stepped)
+    stop = edges[-1] + (0.3 if stepped else SNAPSHOT_AFTER_NS)
     data, run = from_snapshot(corner, setup, f"loop_n{setup.ratio}", moved_snapshot(warm.snapshot, shift), edges, stop,
-                              RESET_RELEASE_NS, nodes if stepped else ())
+                              RESET_RELEASE_NS)
     usage["main"] = run_usage(run)
+    step_from = main_edges(compared)[-1] if stepped else None
+    return Outcome(setup, reset_ps, path_ps, kick, first_warm, moved, warm, slope, shift, target_ps, compared, data,
+                   step_from, usage, found)
 
-    # step the reference phase from the locked state
-    # Only one ratio takes the step, because three step runs at every corner would push the
-    # sign-off run past its time.
-    step_data = None
-    if stepped:
-        end = parse_snapshot(run.log, nodes, stop)
-        edges = step_edges()
-        step_data, run = from_snapshot(corner, setup, f"step_n{setup.ratio}", end, edges, edges[-1] + 0.3, 0.0)
-        usage["step"] = run_usage(run)
-    return Outcome(setup, reset_ps, path_ps, kick, first_warm, moved, warm, slope, trial_slope, shift, points, data, step_data, usage)
+
+@dataclass
+class Behaviour:
+    errors_ps: np.ndarray
+    vctrl: np.ndarray
+    verdict: object
+    settled_ps: float
+    start_vctrl: float
+    run: Run
+
+
+def pulse_train(times_ns, width_ns):
+    """A 0-to-1 PWL pulse at each time, with 1 ps edges."""
+    edge = 0.001
+    points = [(min(0.0, times_ns[0]) - 1.0, 0)]
+    for time in times_ns:
+        points += [(time - edge, 0), (time, 1), (time + width_ns, 1), (time + width_ns + edge, 0)]
+    return pwl(clipped(points)).replace("*vdd}", "}")
+
+
+def behavioural_ring(band_ends, vdd, ratio, injections_ns):
+    """Ring, divider and mux as behavioural elements, for the two-run substitute.
+
+    psi integrates the ring's frequency in cycles, with ln f straight in vctrl through the band's
+    window ends. The first sample-and-hold takes psi at each injection, when the reference starts
+    the ring's next cycle, and the second passes it on FB_HOLD_NS later, so fb rises on the ring's
+    own N-th edge after the injection before it, late or early, and falls once the hold moves on.
+    """
+    fast, slow = band_ends
+    slow_v, fast_v = vdd - WINDOW_BELOW_VDD[1], vdd - WINDOW_BELOW_VDD[0]
+    slope = math.log(fast / slow) / (fast_v - slow_v)
+    return [
+        f"Vinject inject 0 PWL({pulse_train(injections_ns, SAMPLE_NS)})",
+        f"Vpass pass 0 PWL({pulse_train([time + FB_HOLD_NS for time in injections_ns], SAMPLE_NS)})",
+        "Cpsi psi 0 1",
+        f"Bpsi 0 psi I={slow:.6e}*exp({slope:.6f}*(v(vctrl)-{slow_v:.6f}))",
+        "Csample sample 0 1",
+        f"Bsample 0 sample I={SAMPLE_RATE:.3e}*v(inject)*(v(psi)-v(sample))",
+        "Chold held 0 1",
+        f"Bhold 0 held I={SAMPLE_RATE:.3e}*v(pass)*(v(sample)-v(held))",
+        f"Bfb fb_src 0 V={{vdd}}*0.5*(1+tanh((v(psi)-v(held)-{ratio})/0.01))",
+    ]
+
+
+def behavioural_start(band_ends, vdd, ratio, path_ps, error_ps):
+    """vctrl at which the behavioural loop's first error is error_ps.
+
+    The error is T_ref - path - N/f, because the injection comes path_ps after the reference
+    reaches the PFD and fb N ring periods after the injection.
+    """
+    fast, slow = band_ends
+    slow_v, fast_v = vdd - WINDOW_BELOW_VDD[1], vdd - WINDOW_BELOW_VDD[0]
+    cycle_s = (T_REF_NS * 1e3 - path_ps - error_ps) * 1e-12
+    if cycle_s <= 0:
+        raise MeasurementError(f"no ring period gives a first error of {error_ps} ps after a path of {path_ps} ps")
+    return slow_v + math.log(ratio / cycle_s / slow) * (fast_v - slow_v) / math.log(fast / slow)
+
+
+def behavioural_settle(corner, setup, band_ends, reset_ps, path_ps):
+    """The substitute's settling run: PFD, pump and filter on transistors around the behavioural ring."""
+    name = f"behaviour_n{setup.ratio}"
+    wave = corner.folder / f"{name}.txt"
+    edges = reference_edges(1.0, COMPARED_CYCLES + 2)
+    release = edges[0] + RELEASE_NS
+    start = behavioural_start(band_ends, corner.vdd, setup.ratio, path_ps, START_ERROR_PS)
+    setup = replace(setup, vctrl=start)
+    pump = [(node.removeprefix("xcore."), value) for node, value in pump_operating_point(corner, setup)]
+    lines = ["Vsupply vdd 0 {vdd}"]
+    lines += reference_source(edges) + driver("drvref", "ref_src", "ref_pfd")
+    lines += behavioural_ring(band_ends, corner.vdd, setup.ratio, list(edges + path_ps * 1e-3))
+    lines += driver("drvfb", "fb_src", "fb")
+    lines += code_sources(setup) + release_sources(0.0, release)
+    lines += ["Xpfd ref_pfd fb pfd_rst up up_b dn dn_b vdd 0 pfd",
+              "Xpump up up_b dn dn_b trim0 trim1 trim2 trim3 trim4 trim5 trim6 hold0 hold1 pump_out vdd 0 charge_pump",
+              "Xfilter pump_out vctrl vdd 0 loop_filter"]
+    lines += initial_conditions([("vdd", corner.vdd), ("vctrl", start), ("pump_out", start), ("psi", 0.0),
+                                 ("sample", 0.0), ("held", 0.0)] + pump)
+    saved = ["ref_pfd", "fb", "vctrl", "psi"]
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set numdgt=12",
+              f"save {' '.join(f'v({node})' for node in saved)}",
+              f"tran 0.5p {edges[-1] + SNAPSHOT_AFTER_NS:.4f}n 0 {MAX_STEP_PS}p uic",
+              f"wrdata {wave} {' '.join(f'v({node})' for node in saved)}", "rusage all", ".endc"]
+    run = simulate(corner, name, "\n".join(lines))
+    wave.write_text(without_repeated_times(wave.read_text()))
+    data = read_wrdata(wave, saved)
+
+    # judge it as the whole loop is judged, with the ring's own edges from psi
+    references = rising(data, "ref_pfd", corner.vdd)
+    references = references[references > release * 1e-9][:COMPARED_CYCLES + 1]
+    fb = rising(data, "fb", corner.vdd, count=1)
+    ring = behavioural_ring_edges(data.time, data["psi"], (edges + path_ps * 1e-3) * 1e-9, setup.ratio)
+    half_ring = 0.5 / (setup.ratio * FREF)
+    inputs = cycle_inputs(references, fb, ring, data.time, data["vctrl"], count_offset=-half_ring,
+                          vctrl_lead_s=VCTRL_LEAD_NS * 1e-9)
+    verdict = judge_lock(inputs.errors_ps, inputs.vctrl, inputs.ring_cycles, setup.ratio, trim_reach_ps(reset_ps))
+    return Behaviour(inputs.errors_ps, inputs.vctrl, verdict, float(np.mean(inputs.errors_ps[-5:])), start, run)
+
+
+def behavioural_ring_edges(time, psi, injections_s, ratio):
+    """The behavioural ring's rising edges (s).
+
+    Each injection starts a cycle count from psi at that moment, and the ring's edges are psi
+    crossing each whole cycle after it, up to the N-th, which is the ring's own edge that the
+    next reference replaces. It can come after that reference, when the reference is early.
+    """
+    time, psi = np.asarray(time, dtype=float), np.asarray(psi, dtype=float)
+    if time.size < 2 or time.shape != psi.shape or not (np.diff(psi) >= -1e-9).all():
+        raise MeasurementError("psi must be a rising waveform sampled with time")
+    injections_s = np.asarray(injections_s, dtype=float)
+    inside = injections_s[(injections_s >= time[0]) & (injections_s <= time[-1])]
+    if inside.size == 0:
+        raise MeasurementError("no injection falls inside the waveform")
+    edges = []
+    for start in np.interp(inside, time, psi):
+        levels = start + np.arange(1, ratio + 1)
+        edges += list(np.interp(levels[levels <= psi[-1]], psi, time))
+    return np.unique(np.array(edges))
+
+
+def substitute_verdict(corner, outcome):
+    """Count and correction of the substitute's transistor run, against the behavioural run's balance.
+
+    Returns the figures by name and whether both hold: every cycle counts N ring cycles, and vctrl
+    moves, and the error with it, towards the balance that the behavioural run settled at.
+    """
+    setup, data = outcome.setup, outcome.main
+    references = compared_references(corner, data, outcome.compared + 1)
+    fb = rising(data, "xcore.fb", corner.vdd, count=1)
+    ring = rising(data, "xcore.clk", corner.vdd, count=outcome.compared * setup.ratio)
+    half_ring = 0.5 / (setup.ratio * FREF)
+    inputs = cycle_inputs(references, fb, ring, data.time, data["xcore.vctrl"], count_offset=-half_ring,
+                          vctrl_lead_s=VCTRL_LEAD_NS * 1e-9)
+    balance = outcome.behaviour.settled_ps
+    first, last = inputs.errors_ps[0] - balance, inputs.errors_ps[-1] - balance
+
+    # a faster ring moves the error up, so a positive error needs vctrl to go the way that slows it
+    move = inputs.vctrl[-1] - inputs.vctrl[0]
+    wanted = -np.sign(first) * np.sign(outcome.slope_ps_per_v)
+    count_misses = int(np.count_nonzero(inputs.ring_cycles != setup.ratio))
+    right_sign = bool(np.sign(move) == wanted and abs(last) < abs(first))
+    figures = {"errors_ps": inputs.errors_ps, "count_misses": count_misses, "vctrl_move_mv": move * 1e3,
+               "first_from_balance_ps": first, "last_from_balance_ps": last, "right_sign": int(right_sign)}
+    return figures, count_misses == 0 and right_sign
 
 
 def analyse(corner, outcome):
     """Lock verdict, start figures, dip and static error of the settling run."""
     setup, data = outcome.setup, outcome.main
     vdd = corner.vdd
-    references = compared_references(corner, data, COMPARED_CYCLES + 1)
+    references = compared_references(corner, data, outcome.compared + 1)
     fb = rising(data, "xcore.fb", vdd, count=1)
-    ring = rising(data, "xcore.clk", vdd, count=COMPARED_CYCLES * setup.ratio)
+    ring = rising(data, "xcore.clk", vdd, count=outcome.compared * setup.ratio)
     half_ring = 0.5 / (setup.ratio * FREF)
     inputs = cycle_inputs(references, fb, ring, data.time, data["xcore.vctrl"], count_offset=-half_ring,
                           vctrl_lead_s=VCTRL_LEAD_NS * 1e-9)
@@ -753,9 +885,15 @@ def analyse(corner, outcome):
     return verdict, inputs, start_step_mv, dip, float(np.mean(errors))
 
 
-def step_response(corner, data, share_a):
-    """The step run's errors and the loop's g and kappa fitted to them."""
-    references = rising(data, "xcore.ref_pfd", corner.vdd, count=STEP_AFTER_CYCLES + 2)
+def step_response(corner, data, share_a, from_ns):
+    """The errors from the cycle before the step on, and the loop's g and kappa fitted to them.
+
+    from_ns: the reference source's edge that closes the settled cycles, just before the step.
+    """
+    references = rising(data, "xcore.ref_pfd", corner.vdd)
+    references = references[references > (from_ns - VCTRL_LEAD_NS) * 1e-9][:STEP_AFTER_CYCLES + 2]
+    if references.size < STEP_AFTER_CYCLES + 2:
+        raise MeasurementError(f"{references.size} reference edges from the step on, expected {STEP_AFTER_CYCLES + 2}")
     errors = paired_errors_ps(references, rising(data, "xcore.fb", corner.vdd, count=1))
     change = np.zeros(errors.size)
     change[1] = STEP_PS
@@ -841,7 +979,7 @@ def preset(corner):
 
 
 def report(corner, ratio, outcome, share_a):
-    """Print one ratio's figures; returns its lock verdict and settling run."""
+    """Print one ratio's figures; returns whether it reached and held lock."""
     prefix = f"n{ratio}_"
     setup, warm = outcome.setup, outcome.warm
     print(f"{prefix}trim_code = {setup.trim}")
@@ -855,11 +993,10 @@ def report(corner, ratio, outcome, share_a):
     for index, error in enumerate(warm.errors_ps):
         print(f"{prefix}realign_e{index:02d}_ps = {error:.3f}")
     print(f"{prefix}error_slope_ps_per_mv = {outcome.slope_ps_per_v * 1e-3:.3f}")
-    print(f"{prefix}trial_slope_ps_per_mv = {outcome.trial_slope_ps_per_v * 1e-3:.3f}")
-    for index, (shift, error) in enumerate(outcome.trials):
-        print(f"{prefix}trial{index}_shift_mv = {shift * 1e3:.4f}")
-        print(f"{prefix}trial{index}_error_ps = {error:.3f}")
     print(f"{prefix}start_shift_mv = {outcome.shift_v * 1e3:.4f}")
+    print(f"{prefix}intended_error_ps = {outcome.target_ps:.3f}")
+    if outcome.behaviour is not None:
+        outcome.usage["behaviour"] = run_usage(outcome.behaviour.run)
     total = 0.0
     for run, usage in outcome.usage.items():
         print(f"{prefix}{run}_cpu_s = {usage.cpu_s:.1f}")
@@ -867,6 +1004,8 @@ def report(corner, ratio, outcome, share_a):
         print(f"{prefix}{run}_iterations = {usage.iterations}")
         total += usage.cpu_s
     print(f"{prefix}cpu_s = {total:.1f}")
+    if outcome.behaviour is not None:
+        return report_substitute(corner, ratio, outcome)
 
     # settling run; a run whose edges cannot be paired did not hold lock
     verdict = None
@@ -875,11 +1014,10 @@ def report(corner, ratio, outcome, share_a):
     except MeasurementError as error:
         print(f"loop: N = {ratio} did not hold lock: {error}")
     else:
-        print(f"{prefix}intended_error_ps = {START_ERROR_PS:.1f}")
         print(f"{prefix}first_error_ps = {inputs.errors_ps[0]:.3f}")
         print(f"{prefix}start_step_mv = {start_step_mv:.4f}")
-        if abs(inputs.errors_ps[0] - START_ERROR_PS) > FIRST_ERROR_LIMIT_PS:
-            print(f"loop: N = {ratio} starts {inputs.errors_ps[0] - START_ERROR_PS:+.2f} ps from the intended error")
+        if abs(inputs.errors_ps[0] - outcome.target_ps) > FIRST_ERROR_LIMIT_PS:
+            print(f"loop: N = {ratio} starts {inputs.errors_ps[0] - outcome.target_ps:+.2f} ps from the intended error")
         if abs(start_step_mv) > START_STEP_LIMIT_MV:
             print(f"loop: N = {ratio} warm start leaves a {start_step_mv:+.3f} mV step on vctrl")
         for index, error in enumerate(inputs.errors_ps):
@@ -888,11 +1026,11 @@ def report(corner, ratio, outcome, share_a):
         print(f"{prefix}vctrl_dip_mv = {dip.dip_mv:.3f}")
         print(f"{prefix}mux_error_ps = {mux_error:.3f}")
 
-    # phase step
-    if outcome.step is None:
-        return verdict
+    # phase step, in the same run after the settled cycles
+    if outcome.step_from_ns is None:
+        return bool(verdict and verdict.locked)
     try:
-        errors, fit = step_response(corner, outcome.step, share_a)
+        errors, fit = step_response(corner, outcome.main, share_a, outcome.step_from_ns)
     except MeasurementError as error:
         print(f"loop: N = {ratio} gives no step response: {error}")
     else:
@@ -901,7 +1039,33 @@ def report(corner, ratio, outcome, share_a):
         print(f"{prefix}g = {fit.g:.4f}")
         print(f"{prefix}kappa = {fit.kappa:.4f}")
         print(f"{prefix}fit_residual_ps = {fit.residual_ps:.3f}")
-    return verdict
+    return bool(verdict and verdict.locked)
+
+
+def report_substitute(corner, ratio, outcome):
+    """Print the two runs that stand in for a ratio's whole loop; returns whether both hold."""
+    prefix = f"n{ratio}_"
+    behaviour = outcome.behaviour
+    print(f"{prefix}substitute = 1")
+    print(f"{prefix}behaviour_start_vctrl = {behaviour.start_vctrl:.5f}")
+    for index, error in enumerate(behaviour.errors_ps):
+        print(f"{prefix}behaviour_e{index:02d}_ps = {error:.3f}")
+    print(behaviour.verdict.report(f"{prefix}behaviour_"))
+    print(f"{prefix}behaviour_settled_ps = {behaviour.settled_ps:.3f}")
+    try:
+        figures, held = substitute_verdict(corner, outcome)
+    except MeasurementError as error:
+        print(f"loop: N = {ratio} gives no count or correction from its transistor cycles: {error}")
+        return False
+    for index, error in enumerate(figures.pop("errors_ps")):
+        print(f"{prefix}near_lock_e{index:02d}_ps = {error:.3f}")
+    for name, value in figures.items():
+        print(f"{prefix}near_lock_{name} = {value:.4g}")
+    if not behaviour.verdict.locked:
+        print(f"loop: N = {ratio}: the behavioural settling run did not lock")
+    if not held:
+        print(f"loop: N = {ratio}: the transistor cycles miss a count or correct the wrong way")
+    return bool(behaviour.verdict.locked and held)
 
 
 def model_blocks(corner, frequencies):
@@ -923,7 +1087,7 @@ def compare_model(corner, outcome, share_a, block_runs):
 
     # blocks imports this file as a module of its own, so its SimulationError is another class
     try:
-        errors, _ = step_response(corner, outcome.step, share_a)
+        errors, _ = step_response(corner, outcome.main, share_a, outcome.step_from_ns)
         transistors = errors[1:] - errors[0]
         values, cost, notes = block_runs.result()
         for run, cpu in cost.runs.items():
@@ -956,11 +1120,20 @@ def main():
     settings, frequencies = preset(corner)
     nodes = list_nodes(corner, settings[RATIOS[-1]])
 
+    # choose the ratios that run whole at this corner; the others take the two-run substitute
+    whole = RATIOS if os.environ.get("LOOP_WHOLE", "") == "all" else WHOLE_RATIOS.get(corner.name, (STEP_RATIO,))
+    plans = {ratio: dict(compared=COMPARED_CYCLES, stepped=ratio == STEP_RATIO) if ratio in whole else
+             dict(compared=SUBSTITUTE_CYCLES, substitute=True) for ratio in RATIOS}
+    for ratio, plan in plans.items():
+        print(f"loop: N = {ratio} runs {'whole' if ratio in whole else 'as the two-run substitute'} at {corner.name}",
+              file=sys.stderr, flush=True)
+
     # start the model's block runs beside the loop runs, which take far longer
     blocks_pool = concurrent.futures.ThreadPoolExecutor(1)
     block_runs = blocks_pool.submit(model_blocks, corner, frequencies)
     with concurrent.futures.ThreadPoolExecutor(len(RATIOS)) as pool:
-        futures = {ratio: pool.submit(settle, corner, settings[ratio], frequencies, nodes) for ratio in RATIOS}
+        futures = {ratio: pool.submit(settle, corner, settings[ratio], frequencies, nodes, **plans[ratio])
+                   for ratio in RATIOS}
     failed = []
     outcomes = {}
     for ratio, future in futures.items():
@@ -973,8 +1146,7 @@ def main():
     # judge each ratio
     locked = 0
     for ratio, outcome in outcomes.items():
-        verdict = report(corner, ratio, outcome, share_a)
-        locked += bool(verdict and verdict.locked)
+        locked += report(corner, ratio, outcome, share_a)
     print(f"locked_n = {locked}")
 
     # power and spur of the N = 16 run over its last settled cycles, from the source's own edges
@@ -992,7 +1164,7 @@ def main():
             print(f"spur_dbc = {spur.spur_dbc:.2f}")
 
     # the model against the N = 16 step; without it model_error_pct stays unprinted and its row fails
-    if STEP_RATIO in outcomes and outcomes[STEP_RATIO].step is not None:
+    if STEP_RATIO in outcomes and outcomes[STEP_RATIO].step_from_ns is not None:
         compare_model(corner, outcomes[STEP_RATIO], share_a, block_runs)
     blocks_pool.shutdown()
     if failed:

@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and reported only faults that they could show.
 A second reading of the plan added three cases (S1 to S3). The first transistor loop was then
-reviewed on its netlists and runs (L1 to L8), and the revised plan once more (D1 to D5). The table gives each failing case, its
-severity, the fix, and the test or run that covers it. A row marked *planned* names the part that
-it waits for, which is listed in signoff/pending until it exists.
+reviewed on its netlists and runs (L1 to L8), and the revised plan once more (D1 to D5). After
+the logic, the model and the corners had landed, the design of commit 5c4677e was rerun at tt and
+ff with its own loop bench, and its waveforms, netlists, sign-off configuration and documents were
+read again (M1 to M12). The plan revised after M1 to M11 was then read once more (Q1 to Q6). The
+table gives each failing case, its severity, the fix, and the test or run that covers it. A row
+marked *planned* names the part that it waits for, which is listed in signoff/pending until it
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +248,184 @@ it waits for, which is listed in signoff/pending until it exists.
      - The fit takes a from R, C1 and C2 of the loop filter at the corner.
      - Unit test: a series made with a = 0.74 fits back to κ = 0.15. The kappa bench's κ and the
        loop's fitted κ stand side by side in the README's table.
+   * - M1
+     - The injected edge lands early at the output while the detector's inputs are balanced. In
+       the settled N = 16 runs the cycle that ends on it is 4.8 ps shorter than the ring's own at
+       tt and 9.8 ps shorter at ff, while the reference pair crosses 5.8 ps and 0.03 ps after the
+       ring pair at the mux's inputs. The mux's reference half (32 fins, 20 nm) carries its edge
+       about 10 ps sooner than its ring half (96 fins, 120 nm), behind the detector's sampling
+       point, which gives the injection bench's 6.8 to 10.7 ps and the spur's sawtooth.
+     - serious
+     - The mux's two halves carry an edge from equal input crossings to the output within 1 ps of
+       each other at every corner, built and driven alike. Replicas of the halves ahead of the
+       detector are the fallback (Q1).
+     - *Planned*, with the repair of the mux skew: the injection bench prints the mux skew and
+       static_error at every corner, and the loop bench prints the output-referred offset of the
+       injected edge at every N and corner.
+   * - M2
+     - The loop bench's static error at the mux is the skew of the mux's inputs. It read 0.35 ps
+       at ff, N = 16, where the output shows 9.8 ps, and Design failures (spur, attempt 2)
+       concluded from it that another periodic error sets the spur at ff. The injected edge's sawtooth alone gives
+       −27.5 dBc of the −27.9 dBc there.
+     - serious
+     - The offset is read at the output, as the cycle that ends on the injected edge against the
+       median of the others. The input skew keeps its own name.
+     - *Planned*, with the output-referred offset read in the loop bench: a unit test on an edge
+       train with one cycle shortened by a known amount, both signs, and that conclusion
+       corrected.
+   * - M3
+     - The loop runs preset a trim code from a one-edge path measurement, which at tt leaves the
+       detector's inputs 5.9 to 9.2 ps late and hides half of M1's offset. With the code of the
+       detector's own search (L7) and no repair of M1, the spur at tt and ss moves to about
+       −28 dBc.
+     - serious
+     - M1 is repaired before the detector's code is preset in the loop bench.
+     - *Planned*, with the repair of the mux skew: the spur at every corner with the detector's
+       code preset.
+   * - M4
+     - At tt the largest sideband, −33.7 dBc, lies at 2 · fref, not at fref (−36.6 dBc). Two
+       more cycles a reference period are short: the first after the injected edge (2.4 ps at tt,
+       3.6 ps at ff) and the one at the reference's falling edge (2.8 ps at tt, 2.5 ps at ff).
+       vctrl moves by only 9 µV at that edge, so the path is the reference pair's gate-drain
+       capacitance, which kicks the ring's first stage while sel is off.
+     - serious
+     - The spur is budgeted by part: the injected edge's sawtooth at most −41 dBc, and every other
+       cycle-length pattern at most −48 dBc (Q6). The reference's edges outside the window are
+       kept off the ring, and the first cycle's shortening is found.
+     - *Planned*, with the repair of the other short cycles: the loop bench prints every sideband
+       and the cycle-length pattern by position against its median.
+   * - M5
+     - The pump's clamp taps sit 2.7 to 26 mV outside the window's ends, and a clamp amplifier
+       with 2-fin inputs conducts at a window end for 2 of 12 seed and case pairs at every
+       corner, so the trim has no balance there (trim_unbalanced).
+     - serious
+     - The clamp's error at 4σ stays outside the window.
+     - *Planned*, with the repair of the pump clamps: unbalanced at 0 in the injection bench at
+       every corner, 3 seeds in CI and 20 outside.
+   * - M6
+     - The pump's weak-inversion reference gives 8.6 to 124.6 µA over the crossings, so g runs
+       from 0.035 (ss, 0 °C, lock in 3.67 µs) to 0.87 (ff, 105 °C, 0.665 V), outside 0.14 to 0.5.
+     - serious
+     - The down current's reference keeps g within its budget at the crossings as well as at the
+       corners.
+     - *Planned*, with the down-current reference: the pump bench and g at the corners and
+       crossings, and the model's lock_time at the crossings.
+   * - M7
+     - The model gives the first error after the +20 ps step as −2.4 ps where the transistors give
+       −6.3 ps (tt), so model_error_pct is 61.8%. The model takes κ at zero offset (−0.048) and g
+       from the window's secant with the down current (0.18), while the step's first error needs
+       κ of about +0.1 at +20 ps, where the kappa bench's bend puts the slope.
+     - serious
+     - The model carries κ as a function of the offset from the kappa bench's bent fit, the ring's
+       gain at the loop's own vctrl and the up current at the code, all from block runs at the
+       corner and none fitted to the loop.
+     - *Planned*, with the model's κ bend and gains: model_agreement at tt, ss and ff.
+   * - M8
+     - The last full sign-off runs took 6612 to 7066 s against CI's 7200 s, with no room for the
+       flow, the bring-up bench and two more faults, and a machine with fewer cores would refuse
+       every landing. A loop chain cost 28 to 49 CPU-minutes, of which the warm start took about
+       930 s, and the kappa sweep about 90 CPU-minutes at tt.
+     - serious
+     - The run is cut. The kappa bench runs the bounding bands 0 and 7 at both window ends at tt,
+       ss and ff in CI, and `make kappa-sweep` sweeps every band. The loop bench runs N = 12 and 14
+       at ss and ff as the specification's two-run substitute: a settling run with the ring,
+       divider and mux behavioural, fitted to the loop bench's own ring runs at that corner,
+       around the PFD, pump and filter on transistors, and ten reference cycles of the whole core
+       on transistors started near lock, which show the count and the sign of the correction. The
+       whole transistor loop stays at every ratio at tt and at N = 16 at every corner, and
+       `make loop-whole` runs every ratio whole. The N = 16 step is taken in the settling run
+       after its compared cycles, and the warm start's trial runs are gone. The detector fault is
+       aimed at the detector bench's row detector_resolves.
+     - doc/run_time.md, from the full sign-off run it names; CI's own time at the landing
+   * - M9
+     - The doubled wire load has not been run on the loop, kappa, model and injection benches,
+       and the kappa sweep at ss stopped after 9 of 16 cases.
+     - moderate
+     - The wire-load target reruns every bench. The kappa rows are judged at every corner on the
+       bounding bands of M8.
+     - *Planned*, with the wire-load reruns: every row in the doubled wire-load table (Doubled wire
+       load), and the kappa rows at tt, ss and ff.
+   * - M10
+     - The benches import helpers from one another in a circle (blocks, kappa, loop, model and
+       noise), so a change to one bench's deck helper moves the others.
+     - moderate
+     - One module of bench helpers (corner, drivers, sources, simulation, snapshots) that every
+       bench imports, and no bench imports another.
+     - *Planned*, with the module of bench helpers: none beyond the benches' own runs.
+   * - M11
+     - The ring's white timing noise of 1.09 ps a cycle sets 2.3 of the 2.4 ps of random jitter,
+       about 11 dB above a ring of FOM −157 dBc/Hz at this power, and the impulse-sensitivity sum
+       behind it has not been checked against a direct run.
+     - moderate
+     - A seeded noisy transient of the free ring, with current sources sized from .noise at each
+       output node, checks the estimate's per-cycle jitter.
+     - *Planned*, with the ring's noise check: a make target with fixed seeds, within 30% of the
+       budget's per-cycle figure.
+   * - M12
+     - The model's supply jitter does not follow the transistors. Two locked runs of the
+       transistor loop at N = 16 from the same snapshot, with a flat supply and with 10 mV peak at
+       20 MHz, differ by 2.8 ps peak-to-peak at tt and 1.8 ps at ff, where the model gives 0.65 ps
+       and 3.0 ps. At tt the model's pushing (−0.0045 %/%) is near zero, yet the ring's period
+       moves by up to 0.9 ps a cycle under the ripple, so another block carries the supply in.
+     - moderate
+     - The model takes the supply through every block that the ripple moves, each from its block
+       run, and is checked against a transistor ripple run.
+     - *Planned*, with the model's repair: a transistor ripple run from the locked snapshot at tt
+       and ff beside the model's supply_jitter, within 30%.
+   * - Q1
+     - With replicas of the mux halves ahead of the detector and the halves still 10 ps apart, the
+       trim settles with the reference 10 ps after the ring's own edge at the mux inputs, where
+       the select window is centred. The +20 ps step then lands at +30 ps, outside the ±27.5 ps
+       that the window leaves at 4 GHz, and the bend puts κ at +0.09 to +0.17 already at +10 ps.
+     - serious
+     - Halves built and driven alike come first. Replicas are the fallback, with the select window
+       and the κ sweep centred on the settled offset.
+     - *Planned*, with the repair of the mux skew: the injection bench prints the mux skew and the
+       settled offset, and the kappa bench is run around it.
+   * - Q2
+     - Mismatch of the mux halves alone breaks the static error budget. A 32-fin and a 96-fin
+       pair (σ 3.75 and 2.17 mV) on a 7.6 mV/ps edge give 1.7 ps 3σ against a 1 ps share, and
+       full-scale replicas bring the RSS to 2.5 ps.
+     - serious
+     - The static error's RSS counts each pair's mismatch on its own input slope, and any
+       replica's.
+     - *Planned*, with the repair of the mux skew: the injection bench over 20 seeds at every
+       corner.
+   * - Q3
+     - No reference holds g within 0.14 to 0.5 at every trim code. The trim spreads g 2.07 times
+       and the passives 1.5 times, and a resistor-defined current doubles the passives' share
+       (g of 0.14 at +20% and code 0 becomes 0.65 at −20% and code 127).
+     - serious
+     - The budget holds over the codes that the offsets use (up current 0.85 to 1.25 of the down
+       current), and the reference adds no spread of its own, for example a current set by a
+       capacitor switched at fref.
+     - *Planned*, with the down-current reference: the ring and pump benches give g at the
+       corners and crossings over those codes.
+   * - Q4
+     - The two-run substitute at every ratio of ss and ff leaves no locked transistor run there.
+       Ten cycles started near lock, with a step and six compared cycles, leave three cycles to
+       settle (1.2 ps left at a root of 0.8), so even an exact model reads up to 44%, and no
+       settled cycles remain for the spur or the offset at ff.
+     - serious
+     - N = 16 runs as the whole transistor loop at every corner. The substitute serves N = 12 and
+       14 at ss and ff only.
+     - *Planned*, with the output-referred offset read in the loop bench: the loop bench's N = 16
+       run at every corner, kept whole in the cut of M8, with the offset and the spur read from
+       its settled cycles.
+   * - Q5
+     - A run that passes the lock criterion can still carry about 1.3 ps of its settling
+       transient, so an output-referred offset read from it is 1.3 ps off, enough to move a 1 ps
+       offset past its −41 dBc share.
+     - serious
+     - Offset and spur are read from cycles whose error changes by under 0.05 ps a cycle, or from
+       the end value of a fit c + A · r\ :sup:`k`.
+     - *Planned*, with the output-referred offset read in the loop bench: a unit test on a
+       decaying series with a known end value.
+   * - Q6
+     - The spur's shares add with their phases. A 2 ps sawtooth and a 1.41 ps (−45 dBc) short
+       cycle 22.5° later give −37.5 dBc, and a mid-period cycle lengthened by 1.41 ps gives
+       −34.5 dBc.
+     - moderate
+     - Every cycle-length pattern other than the injected edge's is held at most −48 dBc.
+     - *Planned*, with the repair of the other short cycles: the loop bench prints every sideband
+       and the cycle-length pattern.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# README results table
-"""Writes the README's results table from the last sign-off run (build/signoff/mdll/spec/values.csv)."""
+# Results table of the README and the datasheet
+"""Writes the results table of the README and of the datasheet from the last sign-off run
+(build/signoff/mdll/spec/values.csv), so both stay the same."""
 
 import csv
 import sys
@@ -48,7 +49,8 @@ def table():
             values.setdefault(record["row"], []).append(record)
     pending = pending_rows()
     # signoff names the netlist that a bench read, but the model's and the logic's figures come from the model
-    sources = {"model": "model, parameters from the schematic", "logic": "RTL on the model"}
+    sources = {"model": "model, parameters from the schematic", "logic": "RTL on the model",
+               "bringup": "C driver and RTL on the model", "flow": "routed layout of the logic"}
     # the random jitter is a linear noise budget of schematic runs, not a model run
     estimates = {"random_jitter", "random_jitter_stretch"}
     lines = ["| Row | Run | Limit | Worst | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
@@ -70,15 +72,21 @@ def table():
     return "\n".join(lines)
 
 
-def main():
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        raise SystemExit("results: README.md has no results markers")
-    head, rest = text.split(START, 1)
+def write_table(path, text):
+    """Put the table between the results markers of a Markdown file."""
+    document = path.read_text()
+    if START not in document or END not in document:
+        raise SystemExit(f"results: {path.relative_to(ROOT)} has no results markers")
+    head, rest = document.split(START, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{START}\n{table()}\n{END}{tail}")
-    print("results: README.md table written from", VALUES.relative_to(ROOT))
+    path.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+    print(f"results: {path.relative_to(ROOT)} table written from {VALUES.relative_to(ROOT)}")
+
+
+def main():
+    text = table()
+    for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
+        write_table(path, text)
 
 
 if __name__ == "__main__":

@@ -192,3 +192,15 @@ def test_wave_reader_fails_on_missing_or_garbled_files(tmp_path):
     short.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.3\n")
     with pytest.raises(MeasurementError, match="does not hold"):
         bench.read_wave(short)
+
+
+def test_bands_default_to_the_bounding_pair():
+    assert bench.chosen_bands("") == (0, 7)
+    assert bench.chosen_bands("all") == tuple(range(8))
+    assert bench.chosen_bands("7,0,3") == (7, 0, 3)
+
+
+@pytest.mark.parametrize("text", ["8", "0,x", "-1", ","])
+def test_bands_outside_the_plan_are_refused(text):
+    with pytest.raises(bench.SimulationError):
+        bench.chosen_bands(text)

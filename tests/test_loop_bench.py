@@ -246,35 +246,6 @@ def test_correction_with_a_flat_slope_fails():
         loop.vctrl_correction(10.0, -70.0, float("nan"))
 
 
-def test_refined_correction_lands_on_a_linear_loop():
-    measured, true_slope, estimate = -70.0, -12000.0, -16000.0
-    first = loop.vctrl_correction(10.0, measured, estimate)
-    trial = measured + true_slope * first
-    shift, slope = loop.refined_correction(10.0, (0.0, measured), (first, trial), estimate)
-    assert slope == pytest.approx(true_slope)
-    assert measured + true_slope * shift == pytest.approx(10.0)
-
-
-def test_refined_correction_between_two_trials():
-    # e = 30 ps - 9 ps/mV * move, from trials at -2 and -3 mV
-    line = lambda shift: 30.0 - 9000.0 * shift  # noqa: E731
-    shift, slope = loop.refined_correction(10.0, (-0.002, line(-0.002)), (-0.003, line(-0.003)), -16000.0)
-    assert slope == pytest.approx(-9000.0)
-    assert shift == pytest.approx(20.0 / 9000.0)
-
-
-def test_refined_correction_keeps_the_estimate_against_a_wrong_sign():
-    shift, slope = loop.refined_correction(10.0, (0.0, -70.0), (-0.005, -90.0), -16000.0)
-    assert slope == -16000.0
-    assert shift == pytest.approx(-0.005 + 100.0 / -16000.0)
-
-
-def test_refined_correction_of_a_repeated_move_keeps_the_estimate():
-    shift, slope = loop.refined_correction(10.0, (-0.005, -2.0), (-0.005, -2.0), -16000.0)
-    assert slope == -16000.0
-    assert shift == pytest.approx(-0.005 + 12.0 / -16000.0)
-
-
 def test_ring_average_removes_the_ripple():
     time = np.linspace(0, 4e-9, 40001)
     period = 250e-12
@@ -409,10 +380,57 @@ def test_compared_and_step_edges():
     edges = loop.main_edges()
     assert (edges > loop.RESET_RELEASE_NS).sum() == loop.COMPARED_CYCLES + 1
     assert 0 < edges[1] < loop.RESET_RELEASE_NS < edges[2]
-    edges = loop.step_edges()
-    assert (edges > 0).sum() == loop.STEP_AFTER_CYCLES + 2
-    assert np.diff(edges)[1] == pytest.approx(loop.T_REF_NS + loop.STEP_PS * 1e-3)
-    assert np.diff(edges)[2:] == pytest.approx(np.full(loop.STEP_AFTER_CYCLES, loop.T_REF_NS))
+    stepped = loop.main_edges(stepped=True)
+    assert stepped[:edges.size] == pytest.approx(edges)
+    assert stepped.size == edges.size + loop.STEP_AFTER_CYCLES + 1
+    assert stepped[edges.size] - edges[-1] == pytest.approx(loop.T_REF_NS + loop.STEP_PS * 1e-3)
+    assert np.diff(stepped[edges.size:]) == pytest.approx(np.full(loop.STEP_AFTER_CYCLES, loop.T_REF_NS))
+
+
+def test_substitute_edges_are_shorter():
+    edges = loop.main_edges(loop.SUBSTITUTE_CYCLES)
+    assert (edges > loop.RESET_RELEASE_NS).sum() == loop.SUBSTITUTE_CYCLES + 1
+
+
+# behavioural ring of the two-run substitute
+
+def test_behavioural_start_gives_the_intended_error():
+    ends, vdd, ratio = (4.4e9, 3.6e9), 0.7, 16
+    vctrl = loop.behavioural_start(ends, vdd, ratio, -4.0, 10.0)
+    slow_v, fast_v = vdd - loop.WINDOW_BELOW_VDD[1], vdd - loop.WINDOW_BELOW_VDD[0]
+    frequency = ends[1] * np.exp(np.log(ends[0] / ends[1]) * (vctrl - slow_v) / (fast_v - slow_v))
+    error_ps = loop.T_REF_NS * 1e3 - (-4.0) - ratio / frequency * 1e12
+    assert error_ps == pytest.approx(10.0, abs=1e-6)
+    assert fast_v < vctrl < slow_v
+    assert loop.behavioural_start(ends, vdd, ratio, -4.0, 20.0) < vctrl
+
+
+def test_behavioural_ring_edges_restart_at_each_injection():
+    frequency, ratio = 4e9, 4
+    time = np.linspace(0, 3e-9, 30001)
+    psi = frequency * time
+    injections = np.array([0.1e-9, 1.05e-9, 1.95e-9])
+    edges = loop.behavioural_ring_edges(time, psi, injections, ratio)
+    first = injections[0] + np.arange(1, ratio + 1) / frequency
+    assert edges[:ratio] == pytest.approx(first, abs=1e-14)
+
+    # the early second injection leaves the ring's own 4th edge after it, then restarts the count
+    assert edges[ratio] == pytest.approx(injections[1] + 1 / frequency, abs=1e-14)
+    assert np.count_nonzero((edges > injections[1]) & (edges < injections[2])) == ratio
+
+
+def test_behavioural_ring_edges_refuse_a_falling_psi():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        loop.behavioural_ring_edges(time, -time * 1e9, [0.1e-9], 4)
+    with pytest.raises(MeasurementError):
+        loop.behavioural_ring_edges(time, time * 1e9, [5e-9], 4)
+
+
+def test_pulse_train_is_unscaled():
+    text = loop.pulse_train([1.0, 5.0], 0.005)
+    assert "vdd" not in text
+    assert "1.000000n {1}" in text and "1.005000n {1}" in text
 
 
 # environment and failures

@@ -101,6 +101,10 @@ While designing, run one bench at one corner:
 ```
 make ring CORNER=tt      # also divider, ripple, pump, detector, kappa, model, injection and loop
 make logic               # the logic bench and the Icarus reset test, no corner
+make bringup             # the C bring-up code through Verilator DPI on the model, no corner (doc/bringup.md)
+make flow                # the logic through the stock OpenROAD flow, no corner (doc/flow.md)
+make kappa-sweep         # every band of the kappa bench at CORNER (CI runs bands 0 and 7)
+make loop-whole          # every ratio as the whole transistor loop at CORNER (CI substitutes N = 12, 14 at ss, ff)
 make crossings           # each block's shortest bench and the model at the crossings (doc/crossings.md)
 make wireload            # the benches at tt, ss and ff with every wire load doubled (doc/wireload.md)
 make phase-noise         # doc/phase_noise.png from the noise tables of make model at tt, ss and ff
@@ -120,6 +124,13 @@ estimates the random jitter from .noise runs and the ring's impulse sensitivity 
 the injection bench runs the detector's trim search over mismatch seeds and measures the injected
 edge's static error (doc/injection.md).
 
+The bring-up code under sw/ is a register driver in C for mdll_ctrl's APB block. It powers the MDLL
+up at N = 12, 14 or 16, follows the band search and trim through STATUS, polls lock for a bounded
+number of polls, and recovers from a lost reference, with a distinct result code for each failure
+(doc/bringup.md). The bring-up bench drives it through Verilator DPI against the logic and the loop
+model, with the tt, ss and ff parameter sets. The logic also goes through the kit's stock OpenROAD
+flow by the script in flow/ (doc/flow.md). The datasheet is doc/datasheet.md.
+
 A full sign-off run is well over the half hour aimed at, because each whole-loop chain (presets,
 warm runs, trials and a main run of about 25 CPU-minutes) takes 37 to 49 CPU-minutes, nine of
 them side by side, and the kappa sweep takes about 90 CPU-minutes. The run of commit cb0e26e
@@ -133,8 +144,10 @@ pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setu
 |---|---|
 | circuits/ | One subcircuit a block, and mdll_core.sp, which connects them |
 | rtl/ | The calibration logic mdll_ctrl in SystemVerilog |
+| sw/ | The bring-up code: register driver and bring-up sequence in C |
+| flow/ | The script and settings that take mdll_ctrl through the stock OpenROAD flow |
 | model/ | Real-number models of the blocks, the loop model, and its parameter sets at tt, ss and ff |
-| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, noise, injection, loop and logic bench scripts, and the logic's testbenches |
+| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, noise, injection, loop, logic, bring-up and flow bench scripts, the logic's testbenches and the bring-up bench's DPI harness |
 | measure/ | Edge, lock, spur, pushing, dip, loop-recurrence, noise, static-error and parameter-file measurements that the benches use |
 | scripts/ | Netlist rules (check_netlists.py), the model's parameter generator, the results table, the plots, and the crossing and wire-load runs (sweeps.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

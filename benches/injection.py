@@ -821,8 +821,15 @@ def trim_case(corner, case, seeded, warm, vbn, balance):
     return Outcome(case, seeded.seed, visited, code, steps, "")
 
 
+# Priority below the whole-loop runs, which set the sign-off run's length
+BENCH_NICENESS = 10
+
+
 def main():
     corner = Corner.from_environment()
+
+    # yield the cores to the whole-loop runs, which set the sign-off run's length
+    os.nice(BENCH_NICENESS)
     seeds = int(os.environ.get("INJECTION_SEEDS", CI_SEEDS))
     if seeds < 2:
         raise SystemExit("injection: a spread over seeds needs INJECTION_SEEDS of 2 or more")

@@ -361,8 +361,15 @@ def chosen_bands(text):
     return bands
 
 
+# Priority below the whole-loop runs, which set the sign-off run's length
+BENCH_NICENESS = 10
+
+
 def main():
     corner = Corner.from_environment()
+
+    # yield the cores to the whole-loop runs, which set the sign-off run's length
+    os.nice(BENCH_NICENESS)
     runs_at_once = min(PARALLEL_RUNS, int(os.environ.get("KAPPA_PARALLEL_RUNS", PARALLEL_RUNS)))
     cases = [(band, end) for band in chosen_bands(os.environ.get("KAPPA_BANDS", "")) for end in ENDS]
     print(f"kappa: {len(cases)} cases at {corner.name}, {runs_at_once} at a time", file=sys.stderr, flush=True)

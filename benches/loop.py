@@ -61,6 +61,10 @@ STEP_RATIO = 16
 # LOOP_WHOLE=all runs every ratio whole.
 WHOLE_RATIOS = {"tt": (12, 14, 16)}
 SUBSTITUTE_CYCLES = 10
+
+# The whole-loop runs set the sign-off run's length, so the shorter runs beside them (the
+# substitute's, the model's block runs) take a lower priority.
+SHORT_RUN_NICENESS = 10
 SUBSTITUTE_OFFSET_PS = 5.0
 
 # behavioural ring: sample-and-hold rate while a pulse is on (1/s), pulse width and the fb pulse's
@@ -668,6 +672,8 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     transistor cycles SUBSTITUTE_OFFSET_PS from the balance that the behavioural run settled at.
     """
     usage = {}
+    if substitute:
+        os.nice(SHORT_RUN_NICENESS)
     setup, reset_ps, path_ps, kick, preset_runs = preset_phase(corner, setup)
     usage["preset"] = combined_usage(preset_runs)
     behaviour_pool = concurrent.futures.ThreadPoolExecutor(1)
@@ -1069,8 +1075,13 @@ def report_substitute(corner, ratio, outcome):
 
 
 def model_blocks(corner, frequencies):
-    """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies."""
+    """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies.
+
+    They run below the whole-loop runs' priority, as they end long before them. Linux gives each
+    thread its own niceness, and the ngspice runs that a thread starts take it on.
+    """
     import blocks
+    os.nice(SHORT_RUN_NICENESS)
     return blocks.measure(corner, frequencies)
 
 

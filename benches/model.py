@@ -134,12 +134,19 @@ def write_measured(corner, values, notes, path):
     write_params(path, values, comments)
 
 
+# Priority below the whole-loop runs, which set the sign-off run's length
+BENCH_NICENESS = 10
+
+
 def main():
     try:
         corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
                         Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
     except KeyError as missing:
         raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
+
+    # yield the cores to the whole-loop runs, which set the sign-off run's length
+    os.nice(BENCH_NICENESS)
     start = cpu_seconds()
 
     # find the ring's operating point first, so that the noise runs go beside the other block runs

@@ -255,14 +255,30 @@ and the mux, from which it sets the trim code.
 
 The loop is then started warm. A warm run of three reference cycles releases the divider just
 after a reference edge with the PFD held reset, so the ring, the bias and the filtered copies in
-the reference buffer reach their running levels while vctrl floats on the filter. Trial runs from
-its snapshot of every node find, by a secant on the measured PFD error, the vctrl that puts the
-error 10 ps from zero. A second warm run of two cycles at that vctrl ends in the snapshot that the
-main run starts from. The main run releases the PFD 1 ns after its first reference edge and
-compares 22 reference cycles, at a 2 ps maximum step with KLU. Lock is judged over the last ten
-cycles. A snapshot at its end starts the step run, which moves the reference by 20 ps after one
-cycle and runs six more. Runs from a snapshot start from an operating point that holds every node
-at its snapshot voltage, because the device models' internal nodes cannot be set by .ic.
+the reference buffer reach their running levels while vctrl floats on the filter. Its last error
+and the ring's gain between the window ends give the vctrl move that puts the error 10 ps from
+zero. A second warm run of two cycles at the moved vctrl lets every node follow the move and ends
+in the snapshot that the main run starts from, moved once more by the small correction that the
+second run's own last error asks for. The main run releases the PFD 1 ns after its first
+reference edge and compares 22 reference cycles, at a 2 ps maximum step with KLU. Lock is judged
+over the last ten cycles. At N = 16 the same run then moves the reference by 20 ps one cycle after
+the compared cycles and runs six more, which gives the step response from the settled state.
+Runs from a snapshot start from an operating point that holds every node at its snapshot voltage,
+because the device models' internal nodes cannot be set by .ic.
+
+Every ratio runs as the whole transistor loop at tt, and N = 16 at every corner, because the spur,
+the static error at the mux and the model's step are read from its settled cycles. N = 12 and 14
+at ss and ff take the specification's two-run substitute, since a corner's whole loop takes well
+over 30 minutes. The first run settles the loop with the ring, the divider and the mux
+behavioural, around the PFD, the pump and the filter on transistors. The ring's frequency follows
+vctrl with ln f straight between the band's window ends, as the loop bench's own ring runs at that
+corner give them, and each reference edge restarts the ring's count after the path delay that the
+preset run measured, so fb rises on the ring's own N-th edge. It is judged for lock as the whole
+loop is. The second run is ten reference cycles of the whole core on transistors, warm-started as
+above, with its first error 5 ps from the balance at which the behavioural run settled. It must
+count N ring cycles in every reference cycle and move vctrl, and the error with it, towards that
+balance. A ratio counts as locked when both runs hold. `make loop-whole CORNER=ss` runs every ratio
+whole.
 
 The bench prints per ratio the intended and first compared errors, the start step on vctrl, the
 per-cycle errors, the lock figures, the largest vctrl dip over the settled cycles, the static error
@@ -316,19 +332,14 @@ signoff/pending with its attempt.
 
 With the warm start, a 2 ps maximum step and KLU, a main run of 22 compared cycles at tt took
 46471 time points, about 160000 Newton iterations and 1518 to 1577 s of CPU, with three runs and
-a kappa bench on the machine (loop bench development run, schematic). The preset, warm and trial
-runs and the step run took about 1100 s more a ratio in that run, and the second warm run and the
-longer trials of the committed bench add about 350 s. Every main run stays under the plan's
-30 CPU-minutes for a settling run, so the whole transistor loop runs at every corner and the
-two-run substitute is not used.
+a kappa bench on the machine (loop bench development run, schematic). The run times of the
+current bench, chain by chain and part by part, are in doc/run_time.md.
 
-Saving every node through a run, which a snapshot at its end needs, costs about 10 % of its CPU
-(2.5 ns of the N = 16 realignment deck at tt: 38.7 s with every node saved, 35.0 s with the
-compared signals alone). Only the N = 16 settling run, whose end starts the step run, saves every
-node. The divider bench runs with KLU and a 2 ps maximum step, which took 338 s of CPU at tt against
-648 s at a 1 ps step without KLU (two runs side by side), with the same 8.5 GHz result and delays
-within 0.2 ps. The loop bench's preset runs of the ring's band ends also take a 2 ps step, which
-halved one band's deck at tt from 104 s to 54 s and moved its frequencies by 0.03 %.
+A larger maximum step was tried to cut every whole-core run, from rest at ff, band 2, 10 ns. At
+2.5 ps the run took 101 s of CPU against 112 s at 2 ps, with ring periods within 0.1 ps. At 3 ps it
+stopped with "timestep too small" on the reference driver's input, and also on its first inverter's
+output once the 200 Ω source resistor was replaced by a short. With the drivers shorted, 2 ps failed
+too, on the replica's tail. The step stays at 2 ps with the 200 Ω source.
 
 The first loop's figures are kept for the record. A 20 ns run of the whole core at tt (N = 16,
 band 4, 1 ps maximum step, no KLU) took 20077 time points, 62227 Newton iterations and 384 s of

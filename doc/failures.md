@@ -483,3 +483,12 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
   amplifiers' mismatch.
 - **Next.** Move the clamp taps further outside the window, or widen the window's margin to them.
 
+
+## Sign-off run time
+
+- **A 3 ps maximum step stopped the whole core at ff.** A whole-core run from rest (ff, band 2,
+  10 ns) at 3 ps stopped with "timestep too small" on the reference driver's input, where 200 Ω
+  feeds 0.15 fF. With the resistor replaced by a short it stopped on the driver's first inverter
+  output, and with the short a 2 ps run stopped on the replica's tail, which the ring bench had met
+  before. 2.5 ps ran, but only 10 % faster than 2 ps (101 s against 112 s of CPU). The step stays
+  at 2 ps, and the run time is cut by running fewer and shorter whole-core runs instead.

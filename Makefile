@@ -7,7 +7,7 @@ JOBS ?= 3
 BASELINE ?= build/signoff/mdll/spec/values.csv
 BASELINE_LABEL ?= the last full sign-off run in build/signoff
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic bringup kappa-sweep loop-whole plots phase-noise crossings wireload clean
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic bringup kappa-sweep loop-whole plots phase-noise crossings wireload clean flow
 
 all: build test
 
@@ -83,3 +83,7 @@ wireload:
 
 clean:
 	rm -rf build
+
+# Flow bench outside signoff, in build/flow/run
+flow:
+	$(PYTHON) benches/flow.py

@@ -54,6 +54,8 @@ SPUR_CYCLES = 8
 DIP_CYCLES = 8
 PARALLEL_RUNS = 3
 STEP_RATIO = 16
+TRIALS = 1
+TRIAL_TOLERANCE_PS = 1.0
 
 # Ratios run as the whole transistor loop at each corner. The others take the specification's
 # two-run substitute: a settling run with the ring, divider and mux behavioural, fitted to the
@@ -61,10 +63,6 @@ STEP_RATIO = 16
 # LOOP_WHOLE=all runs every ratio whole.
 WHOLE_RATIOS = {"tt": (12, 14, 16)}
 SUBSTITUTE_CYCLES = 10
-
-# The whole-loop runs set the sign-off run's length, so the shorter runs beside them (the
-# substitute's, the model's block runs) take a lower priority.
-SHORT_RUN_NICENESS = 10
 SUBSTITUTE_OFFSET_PS = 5.0
 
 # behavioural ring: sample-and-hold rate while a pulse is on (1/s), pulse width and the fb pulse's
@@ -412,6 +410,19 @@ def vctrl_correction(target_ps, measured_ps, slope_ps_per_v):
     return (target_ps - measured_ps) / slope_ps_per_v
 
 
+def refined_correction(target_ps, before, after, estimate_ps_per_v):
+    """The next vctrl move by the secant through two (move, error) points.
+
+    Falls back on the estimated slope when the two moved the error the other way or not at all.
+    Returns the move and the slope it used.
+    """
+    (shift_before, error_before), (shift_after, error_after) = before, after
+    slope = (error_after - error_before) / (shift_after - shift_before) if shift_after != shift_before else 0.0
+    if not (math.isfinite(slope) and slope * estimate_ps_per_v > 0):
+        slope = estimate_ps_per_v
+    return shift_after + vctrl_correction(target_ps, error_after, slope), slope
+
+
 def ring_average(time, signal, center_s, period_s):
     """Mean of a signal over one period centred on a time, clear of the ring-rate ripple."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -663,6 +674,7 @@ class Outcome:
     step_from_ns: object
     usage: dict
     behaviour: object = None
+    trials: tuple = ()
 
 
 def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=False, substitute=False):
@@ -672,8 +684,6 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     transistor cycles SUBSTITUTE_OFFSET_PS from the balance that the behavioural run settled at.
     """
     usage = {}
-    if substitute:
-        os.nice(SHORT_RUN_NICENESS)
     setup, reset_ps, path_ps, kick, preset_runs = preset_phase(corner, setup)
     usage["preset"] = combined_usage(preset_runs)
     behaviour_pool = concurrent.futures.ThreadPoolExecutor(1)
@@ -692,13 +702,29 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     first_warm, warm = warm, realign(corner, setup, warm, moved, nodes)
     usage["realign"] = run_usage(warm.run)
 
-    # correct the rest from the realignment's own last error
-    # The realignment settles every node at the moved vctrl, so the small move left after it
-    # leaves no start step worth a trial run.
+    # correct the rest so that the first compared error is the intended one
     found = behaviour.result() if behaviour is not None else None
     behaviour_pool.shutdown()
     target_ps = START_ERROR_PS if found is None else found.settled_ps + SUBSTITUTE_OFFSET_PS
     shift = vctrl_correction(target_ps, warm.errors_ps[-1], slope)
+
+    # run the first cycle alone and correct once more from its error, for a whole run
+    # Without trials the realignment's last error missed the first compared one by 3.5 to 5.1 ps
+    # at tt. The substitute needs only an error off its balance, so it takes no trial.
+    points, trial_runs, edges = [], [], main_edges()
+    for _ in range(0 if substitute else TRIALS):
+        data, run = from_snapshot(corner, setup, f"trial{len(trial_runs)}_n{setup.ratio}", moved_snapshot(warm.snapshot, shift),
+                                  edges[:4], edges[2] + 0.3, RESET_RELEASE_NS)
+        trial_runs.append(run)
+        points.append((shift, first_error_ps(corner, data)))
+        if abs(points[-1][1] - target_ps) <= TRIAL_TOLERANCE_PS:
+            break
+        if len(points) == 1:
+            shift += vctrl_correction(target_ps, points[-1][1], slope)
+        else:
+            shift, _ = refined_correction(target_ps, points[-2], points[-1], slope)
+    if trial_runs:
+        usage["trial"] = combined_usage(trial_runs)
 
     # settle from the corrected snapshot, and step the reference phase in the same run once it has settled
     edges = main_edges(compared, stepped)
@@ -708,7 +734,7 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     usage["main"] = run_usage(run)
     step_from = main_edges(compared)[-1] if stepped else None
     return Outcome(setup, reset_ps, path_ps, kick, first_warm, moved, warm, slope, shift, target_ps, compared, data,
-                   step_from, usage, found)
+                   step_from, usage, found, tuple(points))
 
 
 @dataclass
@@ -999,6 +1025,9 @@ def report(corner, ratio, outcome, share_a):
     for index, error in enumerate(warm.errors_ps):
         print(f"{prefix}realign_e{index:02d}_ps = {error:.3f}")
     print(f"{prefix}error_slope_ps_per_mv = {outcome.slope_ps_per_v * 1e-3:.3f}")
+    for index, (shift, error) in enumerate(outcome.trials):
+        print(f"{prefix}trial{index}_shift_mv = {shift * 1e3:.4f}")
+        print(f"{prefix}trial{index}_error_ps = {error:.3f}")
     print(f"{prefix}start_shift_mv = {outcome.shift_v * 1e3:.4f}")
     print(f"{prefix}intended_error_ps = {outcome.target_ps:.3f}")
     if outcome.behaviour is not None:
@@ -1075,13 +1104,8 @@ def report_substitute(corner, ratio, outcome):
 
 
 def model_blocks(corner, frequencies):
-    """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies.
-
-    They run below the whole-loop runs' priority, as they end long before them. Linux gives each
-    thread its own niceness, and the ngspice runs that a thread starts take it on.
-    """
+    """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies."""
     import blocks
-    os.nice(SHORT_RUN_NICENESS)
     return blocks.measure(corner, frequencies)
 
 

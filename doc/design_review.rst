@@ -102,8 +102,8 @@ exists.
        used if a corner would pass 30 minutes.
      - The 20 ns run recorded in the design notes (384 s of CPU at tt), and the rusage of every
        loop run, which the loop bench prints. With the warm start, KLU and a 2 ps step a main run
-       of 22 compared cycles takes about 1550 s of CPU at tt, so the whole transistor loop runs at
-       every corner and the two-run substitute is not needed (L4).
+       of 22 compared cycles takes about 1550 s of CPU at tt, but a whole corner passes 30 minutes,
+       so N = 12 and 14 at ss and ff take the two-run substitute (M8, doc/run_time.md).
    * - R11
      - A lost reference stopped the ref_clk domain, so locked stayed high and hold could not be set.
      - moderate
@@ -120,7 +120,8 @@ exists.
      - fb_clk can reach 625 MHz at ff, past a 2.0 ns constraint.
      - moderate
      - The flow times fb_clk at 1.4 ns.
-     - *Planned*: flow bench slack rows.
+     - The flow bench, rows setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast
+       and route_violations, on the routed layout with fb_clk at 1.4 ns (doc/flow.md).
    * - R14
      - A 100 MHz ripple pole, a lock check shorter than two reads, 3.1% count resolution and an
        undefined hold during the bias wait.
@@ -184,8 +185,10 @@ exists.
    * - L4
      - A loop run of 19 cycles took 2590 s of CPU at a 1 ps step, so ss and ff could not run whole.
      - serious
-     - Loop runs at a 2 ps maximum step with KLU. The whole transistor loop runs at every corner.
-     - The loop bench prints the rusage of every run. lock_corners is judged on the whole loop.
+     - Loop runs at a 2 ps maximum step with KLU. The whole transistor loop runs at every ratio at
+       tt and at N = 16 at every corner, and N = 12 and 14 at ss and ff take the two-run substitute.
+     - The loop bench prints the rusage of every run. lock_typical is judged on the whole loop,
+       and lock_corners on the whole loop or the substitute, which each ratio's figures name.
    * - L5
      - The lock criterion sampled vctrl on the reference edge, in the dip, and read 2.48 mV a cycle.
      - moderate
@@ -238,8 +241,8 @@ exists.
      - A 1 mV warm-start budget is 14 to 28 ps of error a cycle, and a run from there needs more
        cycles than CI affords.
      - serious
-     - Start step at most 0.1 mV, 22 compared cycles with KLU, and the step run from a snapshot
-       of the locked run.
+     - Start step at most 0.1 mV, 22 compared cycles with KLU, and the step taken from the
+       settled state of the same run.
      - The loop bench prints the start step, the first error and the rusage of every run at
        every corner.
    * - D5
@@ -409,9 +412,9 @@ exists.
      - serious
      - N = 16 runs as the whole transistor loop at every corner. The substitute serves N = 12 and
        14 at ss and ff only.
-     - *Planned*, with the output-referred offset read in the loop bench: the loop bench's N = 16
-       run at every corner, kept whole in the cut of M8, with the offset and the spur read from
-       its settled cycles.
+     - The loop bench's N = 16 run as the whole transistor loop at every corner, with the spur,
+       the model's step and lock read from it, and N = 12 and 14 whole at tt. *Planned*, with the
+       output-referred offset read in the loop bench: the offset read from its settled cycles.
    * - Q5
      - A run that passes the lock criterion can still carry about 1.3 ps of its settling
        transient, so an output-referred offset read from it is 1.3 ps off, enough to move a 1 ps

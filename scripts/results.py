@@ -42,7 +42,7 @@ def pending_rows():
 
 def table():
     if not VALUES.exists():
-        raise SystemExit(f"results: {VALUES.relative_to(ROOT)} is missing; run make signoff first")
+        raise SystemExit(f"results: {VALUES} is missing; run make signoff first")
     values = {}
     with open(VALUES) as stream:
         for record in csv.DictReader(stream):
@@ -80,10 +80,13 @@ def write_table(path, text):
     head, rest = document.split(START, 1)
     _, tail = rest.split(END, 1)
     path.write_text(f"{head}{START}\n{text}\n{END}{tail}")
-    print(f"results: {path.relative_to(ROOT)} table written from {VALUES.relative_to(ROOT)}")
+    print(f"results: {path.relative_to(ROOT)} table written from {VALUES}")
 
 
 def main():
+    global VALUES
+    if len(sys.argv) > 1:
+        VALUES = Path(sys.argv[1]).resolve()
     text = table()
     for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
         write_table(path, text)

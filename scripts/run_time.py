@@ -23,6 +23,7 @@ CPU_FIGURES = {
     "loop": re.compile(r"^(n\d+_cpu_s|model_block_\w+_cpu_s)\s*=\s*(\S+)", re.M),
     "model": re.compile(r"^(model_bench_cpu_s)\s*=\s*(\S+)", re.M),
     "injection": re.compile(r"^(cpu_s)\s*=\s*(\S+)", re.M),
+    "flow": re.compile(r"^(flow_cpu_s)\s*=\s*(\S+)", re.M),
 }
 KAPPA_MINUTES = re.compile(r"^analysis_cpu_min\s*=\s*(\S+)", re.M)
 CHAIN_PART = re.compile(r"^n(\d+)_(preset|warm|realign|behaviour|main)_cpu_s\s*=\s*(\S+)", re.M)

@@ -164,9 +164,9 @@ exists.
      - The mux's reference pair is light (32 fins, 20 nm), which gives a 40 ps reference edge
        with about 5 mV of ripple. κ came mostly from the delay stages' memory of their last
        transition, which a kept ring share in the mux offsets. \|κ\| is still up to 0.240 at tt.
-     - Kappa bench (every band at both window ends, every corner) with the project row
-       kappa_max_abs, missed and listed in signoff/pending. The loop bench prints g and κ fitted
-       to its step response.
+     - Kappa bench with the project row kappa_max_abs: bands 0 and 7, which bound \|κ\|, at both
+       window ends at tt in CI, every band by `make kappa-sweep`, and ss and ff by `make kappa`.
+       The loop bench prints g and κ fitted to its step response.
    * - L2
      - vctrl dipped 2.5 to 3 mV at both reference edges, about 1.5 ps of ring phase each.
      - serious
@@ -329,23 +329,24 @@ exists.
        every landing. A loop chain cost 28 to 49 CPU-minutes, of which the warm start took about
        930 s, and the kappa sweep about 90 CPU-minutes at tt.
      - serious
-     - The run is cut. The kappa bench runs the bounding bands 0 and 7 at both window ends at tt,
-       ss and ff in CI, and `make kappa-sweep` sweeps every band. The loop bench runs N = 12 and 14
+     - The run is cut. The kappa bench runs the bounding bands 0 and 7 at both window ends at tt
+       in CI, ss and ff by `make kappa`, and `make kappa-sweep` sweeps every band. The loop bench runs N = 12 and 14
        at ss and ff as the specification's two-run substitute: a settling run with the ring,
        divider and mux behavioural, fitted to the loop bench's own ring runs at that corner,
        around the PFD, pump and filter on transistors, and ten reference cycles of the whole core
        on transistors started near lock, which show the count and the sign of the correction. The
        whole transistor loop stays at every ratio at tt and at N = 16 at every corner, and
        `make loop-whole` runs every ratio whole. The N = 16 step is taken in the settling run
-       after its compared cycles, and the warm start's trial runs are gone. The detector fault is
-       aimed at the detector bench's row detector_resolves.
+       after its compared cycles, and the warm start takes one trial run where it took up to four.
+       The detector fault is aimed at the detector bench's row detector_resolves. The longer
+       independent benches run below the loop's priority.
      - doc/run_time.md, from the full sign-off run it names; CI's own time at the landing
    * - M9
      - The doubled wire load has not been run on the loop, kappa, model and injection benches,
        and the kappa sweep at ss stopped after 9 of 16 cases.
      - moderate
      - The wire-load target reruns every bench. The kappa rows are judged at every corner on the
-       bounding bands of M8.
+       bounding bands of M8, which CI affords at tt only for now.
      - *Planned*, with the wire-load reruns: every row in the doubled wire-load table (Doubled wire
        load), and the kappa rows at tt, ss and ff.
    * - M10

@@ -26,7 +26,7 @@ CPU_FIGURES = {
     "flow": re.compile(r"^(flow_cpu_s)\s*=\s*(\S+)", re.M),
 }
 KAPPA_MINUTES = re.compile(r"^analysis_cpu_min\s*=\s*(\S+)", re.M)
-CHAIN_PART = re.compile(r"^n(\d+)_(preset|warm|realign|behaviour|main)_cpu_s\s*=\s*(\S+)", re.M)
+CHAIN_PART = re.compile(r"^n(\d+)_(preset|warm|realign|trial|behaviour|main)_cpu_s\s*=\s*(\S+)", re.M)
 SUBSTITUTE = re.compile(r"^n(\d+)_substitute\s*=\s*1", re.M)
 
 
@@ -99,8 +99,10 @@ def tables(folder):
               f"{minutes(last.end_s - start)} minutes after the first started."]
 
     # loop chains by part
-    lines += ["", "| Corner | N | Run | Preset | Warm | Realign | Behavioural | Settling and step | Chain |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "CPU minutes of each loop chain's runs. The main run is the settling run, with the step at",
+              "N = 16, or the substitute's ten transistor cycles.", "",
+              "| Corner | N | Run | Preset | Warm | Realign | Trial | Behavioural | Main | Chain |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         if run.bench != "loop":
             continue
@@ -108,7 +110,7 @@ def tables(folder):
         for ratio in sorted(parts):
             part = parts[ratio]
             kind = "substitute" if ratio in substitutes else "whole"
-            cells = [minutes(part[name]) if name in part else "" for name in ("preset", "warm", "realign", "behaviour", "main")]
+            cells = [minutes(part[name]) if name in part else "" for name in ("preset", "warm", "realign", "trial", "behaviour", "main")]
             lines.append(f"| {run.corner} | {ratio} | {kind} | {' | '.join(cells)} | {minutes(sum(part.values()))} |")
     return "\n".join(lines)
 

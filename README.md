@@ -74,13 +74,14 @@ one run each for N = 12, 14 and 16 at every corner, so the specification's two-r
 not used. The kappa rows are judged at tt, and the sweep at ss and ff runs outside CI. The
 injection bench runs three mismatch seeds a case in CI. Its static_error row has no figure,
 because one seed in three has no pump balance at a window end, and its figures over the balanced
-seeds are in signoff/pending. The commits after that run change only documents, tests, the crossing and
-results scripts, the model bench's order of runs (the noise runs now start beside the block runs)
-and the injection bench's snapshot helpers, now taken from the loop bench. `make model` at tt, ss
-and ff and `make injection` at tt gave the same figures after them. doc/design.md gives the loop's figures at every corner and the kappa bench's, the
+seeds are in signoff/pending. The commits after that run cut the sign-off run's time (the two-run
+substitute for N = 12 and 14 at ss and ff, doc/run_time.md) and add the bring-up code, the logic's
+flow and the detector's row, so the bringup and flow rows above had no bench in that run. doc/design.md gives the loop's figures at every corner and the kappa bench's, the
 injection bench's and the noise budget's figures, doc/model_bench.md the model's, doc/crossings.md
 and doc/wireload.md the crossing and wire-load runs, and doc/failures.md the attempts at the missed
-rows.
+rows. The loop, bring-up and flow figures of
+the later full sign-off run of commit 6f4e336 are in doc/design.md, doc/bringup.md and doc/flow.md,
+and its run time in doc/run_time.md.
 
 ## Setting up and running
 
@@ -131,11 +132,13 @@ number of polls, and recovers from a lost reference, with a distinct result code
 model, with the tt, ss and ff parameter sets. The logic also goes through the kit's stock OpenROAD
 flow by the script in flow/ (doc/flow.md). The datasheet is doc/datasheet.md.
 
-A full sign-off run is well over the half hour aimed at, because each whole-loop chain (presets,
-warm runs, trials and a main run of about 25 CPU-minutes) takes 37 to 49 CPU-minutes, nine of
-them side by side, and the kappa sweep takes about 90 CPU-minutes. The run of commit cb0e26e
-took 113 minutes on 8 cores: 101 minutes for the benches and 11 for the planted faults' reruns.
-The sweep of the kappa bench at ss and ff is run with `make kappa CORNER=ss` (and ff) outside CI.
+A full sign-off run takes well over the half hour aimed at and the plan's hour, because the whole
+transistor loop runs at every ratio at tt and at N = 16 at every corner, and each of those five
+chains is 36 to 48 CPU-minutes of ngspice runs that cannot overlap. N = 12 and 14 at ss and ff
+take the specification's two-run substitute, the kappa bench runs the bands that bound |κ| at
+tt, and the longer independent benches run below the loop's priority. The last full run, of commit 6f4e336 with the kappa bench at every corner, had not ended after 96 minutes on 8 cores, and its loop benches took 72 to 85 minutes.
+doc/run_time.md gives the time of every bench at every corner and of every chain. The whole kappa
+sweep and the whole loop at every ratio stay `make kappa-sweep` and `make loop-whole`, outside CI.
 pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setup`.
 
 ## Layout of the project

@@ -285,47 +285,55 @@ per-cycle errors, the lock figures, the largest vctrl dip over the settled cycle
 at the mux and the CPU time of each run, and for N = 16 the step response with its fitted g and κ.
 The spur and the power come from the last eight settled cycles of N = 16.
 
-The table gives the loop bench's figures in the full sign-off run of commit 8d749b7 on a clean
-clone (schematic), with the pump's temperature-following reference. The step is taken at N = 16
-alone, so g and κ are given for it.
+The table gives the loop bench's figures in the full sign-off run of commit 6f4e336 on a clean
+clone (schematic). N = 12 and 14 at ss and ff are the two-run substitute, whose figures are given
+below the table. The step is taken at N = 16 alone, so g and κ are given for it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band at N = 12, 14, 16 | 0, 1, 4 | 1, 4, 6 | 0, 0, 2 |
-| Trim code at N = 12, 14, 16 | 71, 69, 65 | 96, 78, 66 | 48, 50, 48 |
+| Trim code at N = 12, 14, 16 | 71, 69, 65 | 96, 78, 66 | 47, 50, 48 |
+| Run at N = 12, 14, 16 | whole, whole, whole | substitute, substitute, whole | substitute, substitute, whole |
 | Locked at N = 12, 14, 16 | yes, yes, yes | yes, yes, yes | yes, yes, yes |
-| First compared error (ps, intended 10) | 10.05 to 10.66 | 10.04 to 10.56 | 9.66 to 10.93 |
-| Start step on vctrl (mV) | −0.07 to −0.08 | −0.10 to −0.12 | 0.00 to −0.06 |
-| Spread over the last ten cycles (ps) | 0.27, 0.41, 0.43 | 0.18, 0.03, 0.09 | 0.17, 0.34, 0.63 |
-| Settled PFD error (ps) | 6.8, 5.7, 4.0 | 19.5, 10.7, 4.4 | −1.3, −1.0, −1.7 |
-| Static error at the mux (ps) | 9.2, 7.9, 5.9 | 21.2, 12.6, 6.5 | 1.5, 1.6, 0.3 |
-| Largest vctrl dip, settled cycles (mV) | 0.10 | 0.08 | 0.16 |
-| Fitted g and κ at N = 16 | 0.27, 0.09 | 0.37, 0.03 | 0.41, 0.05 |
-| Main run CPU (s) | 1466 to 1521 | 1422 to 1458 | 1480 to 1552 |
+| First compared error of the whole runs (ps, intended 10) | 10.66, 11.25, 10.63 | N = 16: 10.56 | N = 16: 10.76 |
+| Start step on vctrl of the whole runs (mV) | −0.07, −0.08, −0.07 | N = 16: −0.11 | N = 16: −0.05 |
+| Spread over the last ten cycles (ps) | 0.28, 0.51, 0.43 | N = 16: 0.09 | N = 16: 0.63 |
+| Settled PFD error (ps) | 6.8, 5.8, 4.0 | N = 16: 4.4 | N = 16: −1.7 |
+| Input skew at the mux (ps) | 9.2, 8.0, 5.9 | N = 16: 6.5 | N = 16: 0.3 |
+| Largest vctrl dip, settled cycles (mV) | 0.08 to 0.10 | N = 16: 0.05 | N = 16: 0.16 |
+| Fitted g and κ at N = 16 | 0.28, 0.09 | 0.37, 0.03 | 0.41, 0.05 |
+| Main run CPU (s) | 1744, 1765, 2258 | N = 16: 2180 | N = 16: 2302 |
 | Spur at N = 16 (dBc) | −33.7 | −34.5 | −27.9 |
 | Power at N = 16 (mW) | 1.03 | 0.96 | 1.33 |
 
-The fitted κ of the closed loop lies between 0.03 and 0.09, while the kappa bench's slope at zero
-offset is −0.10 to +0.03 at tt. The errors after a +20 ps step lie on the late side of the
-injection's bent response, where its slope is larger (see Injection). The static error at the mux
-is large at ss and tt because the trim code comes from a one-edge path measurement, and the
-detector-driven search that should null it is not built into the loop bench yet.
+The main run at N = 16 includes the step's seven cycles. The input skew at the mux is the
+reference pair's crossing against the ring pair's at the mux inputs, not the offset of the
+injected edge at the output.
+
+The substitute's behavioural settling runs locked at every ratio, with their last ten errors
+spread by under 0.32 ps about 19.6 and 10.8 ps at ss (N = 12, 14) and −1.35 and −0.55 ps at ff.
+Their ten transistor cycles, started 4.6 to 10.2 ps above that balance (5 ps intended, without a
+trial run), counted N ring cycles in every reference cycle and moved vctrl by +0.23 to +0.72 mV,
+towards the balance, while the error fell to within 1 ps of it (ss, N = 12: 28.0 to 20.6 ps
+against 19.6).
 
 ## Model comparison
 
 The loop bench runs the model's block runs beside its loop runs and then the model's step
 scenario at the band and trim code of N = 16. In the same sign-off run the model missed the
-transistors by 61.7% at tt, 37.8% at ss and 52.7% at ff, against the row's 20%.
+transistors by 62.4% at tt, 37.8% at ss and 52.9% at ff, against the row's 20%. The step now
+comes in the settling run itself, one cycle after its compared cycles, and the transistors' errors
+moved by under 0.2 ps against the separate step run of commit 8d749b7.
 
 | Cycle after the step (tt) | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| Transistors (ps) | 20.78 | −6.31 | −2.55 | −1.98 | −1.39 | −1.11 | −0.83 |
-| Model (ps) | 20.00 | −2.42 | −3.36 | −2.80 | −2.26 | −1.81 | −1.45 |
+| Transistors (ps) | 20.85 | −6.42 | −2.56 | −1.89 | −1.43 | −1.13 | −0.94 |
+| Model (ps) | 20.00 | −2.41 | −3.36 | −2.80 | −2.26 | −1.81 | −1.45 |
 
 The transistors' first error after the step is larger and their decay faster than the model's.
 The model takes κ at zero offset from the kappa bench (−0.048 at tt) and the ring's gain from a
 straight line of ln f between the window's ends, and it carries no bend of the injection's
-response. The transistors' fit gives κ = +0.09 and g = 0.27. The row is listed in
+response. The transistors' fit gives κ = +0.09 and g = 0.28. The row is listed in
 signoff/pending with its attempt.
 
 ## Run time of the whole loop

@@ -492,3 +492,15 @@ of the second full sign-off run (15 settling cycles and a 20 ps step after them)
   output, and with the short a 2 ps run stopped on the replica's tail, which the ring bench had met
   before. 2.5 ps ran, but only 10 % faster than 2 ps (101 s against 112 s of CPU). The step stays
   at 2 ps, and the run time is cut by running fewer and shorter whole-core runs instead.
+- **Benches run at a lower priority hit their time limits.** With the kappa, injection and model
+  benches and the loop's own substitute and block runs at niceness 10, the whole-loop runs kept
+  their cores, but the model bench at every corner and the injection bench ran past their 40 and
+  30 minute limits and were stopped, and the substitute's runs at ss and ff waited until the
+  whole-loop runs had ended (full sign-off run of commit 84ce154 on a clean clone, stopped after
+  its loop figures). The loop bench now runs every one of its runs at full priority, only the
+  kappa, injection, model and flow benches run at niceness 10, and every bench's time limit is
+  sized for a loaded run.
+- **The first compared error missed its target without trial runs.** With the trial runs left
+  out, the realignment's last error put the first compared error at 13.5 to 15.1 ps against the
+  intended 10 ps at tt and 13.1 to 14.4 ps at N = 16 at ss and ff (same run). One trial run of the
+  first cycle now corrects the move once more.

@@ -38,50 +38,52 @@ signoff/pending and printed by CI.
 | power | loop | ≤ 11 mW | 1.033 mW | tt | schematic | met |
 | lock_typical | loop | ≥ 3  | 3  | tt | schematic | met |
 | lock_corners | loop | ≥ 3  | 3  | tt | schematic | met |
-| model_agreement | loop | ≤ 20 % | 61.78 % | tt | schematic | missed, listed in signoff/pending |
+| model_agreement | loop | ≤ 20 % | 62.42 % | tt | schematic | missed, listed in signoff/pending |
 | pushing | ring | ≤ 0.15 %/% | 0.04651 %/% | tt | schematic | met |
 | supply_jitter | model | ≤ 20 ps | 3.015 ps | ff | model, parameters from the schematic | met |
 | supply_jitter_stretch | model | ≤ 12 (stretch) ps | 3.015 ps | ff | model, parameters from the schematic | stretch |
-| static_error | injection | ≤ 2 ps | | | | not measured: attempt 1: not given, because one seed in three has no pump balance at a window end (trim_unbalanced); over the balanced seeds 8.31 ps at tt, 10.70 at ss, 6.78 at ff against 2 (3 seeds); the trim leaves the injected edge 5 to 8 ps early at the mux output, from the mux pairs' delay difference, which the detector does not see |
+| static_error | injection | ≤ 2 ps | | | | not measured: attempt 1: not given, because one seed in three has no pump balance at a window end (trim_unbalanced); over the balanced seeds 8.31 ps at tt, 10.70 at ss, 6.78 at ff against 2 (3 seeds); the trim leaves the injected edge 5 to 8 ps early at the mux output, from the mux pairs' delay difference, which the detector does not see; the stretch row static_error_untrimmed is withheld for the same reason (17.9, 34.4 and 21.9 ps over the balanced seeds) |
 | static_error_untrimmed | injection | reported (stretch) ps | | | | not measured: no value in the last run |
 | lock_time | model | ≤ 3 us | 2.416 us | ff | model, parameters from the schematic | met |
 | logic_bench | logic | ≤ 0  | 0  | tt | RTL on the model | met |
 | logic_reset | logic | ≤ 0  | 0  | tt | RTL on the model | met |
-| bringup | bringup | ≤ 0  | | | | not measured: the C bring-up code and its DPI bench are not built yet |
-| setup_slack_slow | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
-| hold_slack_slow | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
-| setup_slack_fast | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
-| hold_slack_fast | flow | ≥ 0 ns | | | | not measured: the logic has not been through the OpenROAD flow yet |
-| route_violations | flow | ≤ 0  | | | | not measured: the logic has not been through the OpenROAD flow yet |
+| bringup | bringup | ≤ 0  | 0  | tt | C driver and RTL on the model | met |
+| setup_slack_slow | flow | ≥ 0 ns | 0.2429 ns | tt | routed layout of the logic | met |
+| hold_slack_slow | flow | ≥ 0 ns | 0.0544 ns | tt | routed layout of the logic | met |
+| setup_slack_fast | flow | ≥ 0 ns | 0.8979 ns | tt | routed layout of the logic | met |
+| hold_slack_fast | flow | ≥ 0 ns | 0.0194 ns | tt | routed layout of the logic | met |
+| route_violations | flow | ≤ 0  | 0  | tt | routed layout of the logic | met |
 | random_jitter | model | ≤ 3 ps | 2.416 ps | ss | estimate, noise budget of the schematic | met |
 | random_jitter_stretch | model | ≤ 2.5 (stretch) ps | 2.416 ps | ss | estimate, noise budget of the schematic | stretch |
-| kappa_max_abs | kappa | ≤ 0.15  | 0.1022  | tt | schematic | met |
-| vctrl_dip | kappa | ≤ 0.5 mV | 0.257 mV | tt | schematic | met |
+| kappa_max_abs | kappa | ≤ 0.15  | 0.1083  | ff | schematic | met |
+| vctrl_dip | kappa | ≤ 0.5 mV | 0.4768 mV | ff | schematic | met |
 | divider_fmax | divider | ≥ 4 GHz | 8.5 GHz | tt | schematic | met |
 | ring_clamp | ring | ≤ 100 (stretch) GHz | 6.539 GHz | ff | schematic | stretch |
 | pushing_ripple | ripple | ≤ 0.15 %/% | 0.02456 %/% | tt | schematic | met |
+| detector_resolves | detector | ≥ 1  | 1  | tt | schematic | met |
 | trim_on_rail | injection | ≤ 0  | 0  | tt | schematic | met |
 | trim_unbalanced | injection | ≤ 0  | 2  | tt | schematic | missed, listed in signoff/pending |
 <!-- end of results -->
 
-The table is written by scripts/results.py from the full sign-off run of commit cb0e26e on a
-clean clone, at tt, ss and ff, which ended SIGNOFF OPEN after 113 minutes on 8 cores. Every
-transistor figure is from the schematic. lock_time and supply_jitter are from the loop model with
-its parameters from block runs at each corner, and random_jitter is an estimate from a linear noise
-budget of schematic runs (.noise and the ring's impulse sensitivity), not from a noisy transient.
-The loop rows come from whole transistor loops of 22 compared reference cycles after a warm start,
-one run each for N = 12, 14 and 16 at every corner, so the specification's two-run substitute is
-not used. The kappa rows are judged at tt, and the sweep at ss and ff runs outside CI. The
-injection bench runs three mismatch seeds a case in CI. Its static_error row has no figure,
-because one seed in three has no pump balance at a window end, and its figures over the balanced
-seeds are in signoff/pending. The commits after that run cut the sign-off run's time (the two-run
-substitute for N = 12 and 14 at ss and ff, doc/run_time.md) and add the bring-up code, the logic's
-flow and the detector's row, so the bringup and flow rows above had no bench in that run. doc/design.md gives the loop's figures at every corner and the kappa bench's, the
-injection bench's and the noise budget's figures, doc/model_bench.md the model's, doc/crossings.md
-and doc/wireload.md the crossing and wire-load runs, and doc/failures.md the attempts at the missed
-rows. The loop, bring-up and flow figures of
-the later full sign-off run of commit 6f4e336 are in doc/design.md, doc/bringup.md and doc/flow.md,
-and its run time in doc/run_time.md.
+The table is written by scripts/results.py from the full sign-off run of commit 6f4e336 on a
+clean clone, at tt, ss and ff, whose benches ended SIGNOFF OPEN in the spec check after 108
+minutes on 8 cores, before the faults' reruns (doc/run_time.md). Every transistor figure is from the schematic. lock_time and supply_jitter are
+from the loop model with its parameters from block runs at each corner, and random_jitter is an
+estimate from a linear noise budget of schematic runs (.noise and the ring's impulse sensitivity),
+not from a noisy transient. The loop rows come from whole transistor loops of 22 compared
+reference cycles after a warm start at every ratio at tt and at N = 16 at ss and ff. N = 12 and 14
+at ss and ff count towards lock_corners through the specification's two-run substitute, a
+behavioural settling run and ten transistor cycles started near lock, which the loop bench's
+figures name (n12_substitute). The spur, power and model step are from N = 16. The injection bench
+runs three mismatch seeds a case. Its static_error row has no figure, because one seed in three has
+no pump balance at a window end, and its figures over the balanced seeds are in signoff/pending.
+That run judged the kappa rows at tt, ss and ff on the bands that bound |κ|. The commit after it
+judges them at tt only and changes documents, so the table's kappa rows at ss and ff are that run's.
+The flow rows are from the logic's routed layout at the platform's slow and fast corners
+(doc/flow.md). doc/design.md gives the loop's figures and the kappa bench's, the injection bench's
+and the noise budget's figures, doc/model_bench.md the model's, doc/crossings.md and
+doc/wireload.md the crossing and wire-load runs, and doc/failures.md the attempts at the missed
+rows.
 
 ## Setting up and running
 
@@ -136,7 +138,7 @@ A full sign-off run takes well over the half hour aimed at and the plan's hour, 
 transistor loop runs at every ratio at tt and at N = 16 at every corner, and each of those five
 chains is 36 to 48 CPU-minutes of ngspice runs that cannot overlap. N = 12 and 14 at ss and ff
 take the specification's two-run substitute, the kappa bench runs the bands that bound |κ| at
-tt, and the longer independent benches run below the loop's priority. The last full run, of commit 6f4e336 with the kappa bench at every corner, had not ended after 96 minutes on 8 cores, and its loop benches took 72 to 85 minutes.
+tt, and the longer independent benches run below the loop's priority. In the last full run, of commit 6f4e336 with the kappa bench at every corner and the layout fault, the benches took 108 minutes on 8 cores before the faults' reruns, and the loop benches 78 to 81 minutes.
 doc/run_time.md gives the time of every bench at every corner and of every chain. The whole kappa
 sweep and the whole loop at every ratio stay `make kappa-sweep` and `make loop-whole`, outside CI.
 pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setup`.

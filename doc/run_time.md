@@ -8,12 +8,14 @@ fault's row. A command bench counts as one run but starts several ngspice proces
 the machine is loaded well past eight processes for most of the run.
 
 The last full run is the sign-off run of commit 6f4e336 on a clean clone, with the kappa bench at
-tt, ss and ff and the layout fault in the faults' reruns. Its loop benches ended 72 to 85 minutes
-after the start, and the run as a whole had not ended when the tables below were written, about
-96 minutes after it started, so its total wall and CPU time are not given here. The commit after
-it runs the kappa bench at tt only and plants the layout fault at a release only, which takes
-about 54 CPU-minutes and the flow's second run out of the sign-off run. That commit's run time was
-not measured as a whole.
+tt, ss and ff and the layout fault among the faults' reruns. Its benches ended 108 minutes after
+the start, with the spec check OPEN (24 of 28 items passed, the other four listed in
+signoff/pending), and the loop benches 78 to 81 minutes after it. The faults' reruns were still
+running when these notes were written, so the run's total wall and CPU time, which .ci/run prints
+at its end, are not given here. The flow bench, started 78 minutes in below the loop's priority,
+was the last bench to end. The commit after that run judges the kappa rows at tt only and plants
+the layout fault at a release only, which takes about 54 CPU-minutes of kappa runs and the flow's
+second run out of the sign-off run. Its run time was not measured as a whole.
 
 ## Against the plan
 
@@ -78,18 +80,21 @@ most its wall time.
 | injection | ff | 75.9 | 14.5 | 13.4 |
 | logic | tt | 76.8 | 1.0 | one process |
 | bringup | tt | 77.8 | 0.4 | one process |
-| flow | tt | 78.1 | 13.9 | one process |
-| kappa | tt | 78.1 | 15.6 | one process |
-| kappa | ss | 78.2 | 17.3 | one process |
-| kappa | ff | 78.4 | 14.4 | one process |
+| flow | tt | 78.1 | 29.6 | 29.8 |
+| kappa | tt | 78.1 | 23.4 | 26.3 |
+| kappa | ss | 78.2 | 25.7 | 30.7 |
+| kappa | ff | 78.4 | 21.8 | 24.1 |
 | divider | tt | 80.2 | 7.4 | one process |
 | divider | ss | 81.3 | 8.5 | one process |
-| divider | ff | 87.5 | 7.4 | one process |
-| ripple | tt | 87.8 | 7.1 | one process |
-| ripple | ss | 89.7 | 0.0 | one process |
-| ripple | ff | 90.4 | 0.0 | one process |
+| divider | ff | 87.5 | 9.1 | one process |
+| ripple | tt | 87.8 | 13.0 | one process |
+| ripple | ss | 89.7 | 12.7 | one process |
+| ripple | ff | 90.4 | 13.3 | one process |
+| detector | tt | 96.7 | 3.0 | one process |
+| detector | ss | 99.7 | 2.3 | one process |
+| detector | ff | 100.2 | 2.3 | one process |
 
-The last bench run to end was kappa at ss, 95.5 minutes after the first started.
+The last bench run to end was flow at tt, 107.7 minutes after the first started.
 
 CPU minutes of each loop chain's runs. The main run is the settling run, with the step at
 N = 16, or the substitute's ten transistor cycles.

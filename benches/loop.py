@@ -54,7 +54,6 @@ SPUR_CYCLES = 8
 DIP_CYCLES = 8
 PARALLEL_RUNS = 3
 STEP_RATIO = 16
-TRIALS = 1
 TRIAL_TOLERANCE_PS = 1.0
 
 # Ratios run as the whole transistor loop at each corner. The others take the specification's
@@ -410,19 +409,6 @@ def vctrl_correction(target_ps, measured_ps, slope_ps_per_v):
     return (target_ps - measured_ps) / slope_ps_per_v
 
 
-def refined_correction(target_ps, before, after, estimate_ps_per_v):
-    """The next vctrl move by the secant through two (move, error) points.
-
-    Falls back on the estimated slope when the two moved the error the other way or not at all.
-    Returns the move and the slope it used.
-    """
-    (shift_before, error_before), (shift_after, error_after) = before, after
-    slope = (error_after - error_before) / (shift_after - shift_before) if shift_after != shift_before else 0.0
-    if not (math.isfinite(slope) and slope * estimate_ps_per_v > 0):
-        slope = estimate_ps_per_v
-    return shift_after + vctrl_correction(target_ps, error_after, slope), slope
-
-
 def ring_average(time, signal, center_s, period_s):
     """Mean of a signal over one period centred on a time, clear of the ring-rate ripple."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
@@ -712,17 +698,13 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     # Without trials the realignment's last error missed the first compared one by 3.5 to 5.1 ps
     # at tt. The substitute needs only an error off its balance, so it takes no trial.
     points, trial_runs, edges = [], [], main_edges()
-    for _ in range(0 if substitute else TRIALS):
-        data, run = from_snapshot(corner, setup, f"trial{len(trial_runs)}_n{setup.ratio}", moved_snapshot(warm.snapshot, shift),
+    if not substitute:
+        data, run = from_snapshot(corner, setup, f"trial0_n{setup.ratio}", moved_snapshot(warm.snapshot, shift),
                                   edges[:4], edges[2] + 0.3, RESET_RELEASE_NS)
         trial_runs.append(run)
         points.append((shift, first_error_ps(corner, data)))
-        if abs(points[-1][1] - target_ps) <= TRIAL_TOLERANCE_PS:
-            break
-        if len(points) == 1:
+        if abs(points[-1][1] - target_ps) > TRIAL_TOLERANCE_PS:
             shift += vctrl_correction(target_ps, points[-1][1], slope)
-        else:
-            shift, _ = refined_correction(target_ps, points[-2], points[-1], slope)
     if trial_runs:
         usage["trial"] = combined_usage(trial_runs)
 

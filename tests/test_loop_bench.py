@@ -246,35 +246,6 @@ def test_correction_with_a_flat_slope_fails():
         loop.vctrl_correction(10.0, -70.0, float("nan"))
 
 
-def test_refined_correction_lands_on_a_linear_loop():
-    measured, true_slope, estimate = -70.0, -12000.0, -16000.0
-    first = loop.vctrl_correction(10.0, measured, estimate)
-    trial = measured + true_slope * first
-    shift, slope = loop.refined_correction(10.0, (0.0, measured), (first, trial), estimate)
-    assert slope == pytest.approx(true_slope)
-    assert measured + true_slope * shift == pytest.approx(10.0)
-
-
-def test_refined_correction_between_two_trials():
-    # e = 30 ps - 9 ps/mV * move, from trials at -2 and -3 mV
-    line = lambda shift: 30.0 - 9000.0 * shift  # noqa: E731
-    shift, slope = loop.refined_correction(10.0, (-0.002, line(-0.002)), (-0.003, line(-0.003)), -16000.0)
-    assert slope == pytest.approx(-9000.0)
-    assert shift == pytest.approx(20.0 / 9000.0)
-
-
-def test_refined_correction_keeps_the_estimate_against_a_wrong_sign():
-    shift, slope = loop.refined_correction(10.0, (0.0, -70.0), (-0.005, -90.0), -16000.0)
-    assert slope == -16000.0
-    assert shift == pytest.approx(-0.005 + 100.0 / -16000.0)
-
-
-def test_refined_correction_of_a_repeated_move_keeps_the_estimate():
-    shift, slope = loop.refined_correction(10.0, (-0.005, -2.0), (-0.005, -2.0), -16000.0)
-    assert slope == -16000.0
-    assert shift == pytest.approx(-0.005 + 12.0 / -16000.0)
-
-
 def test_ring_average_removes_the_ripple():
     time = np.linspace(0, 4e-9, 40001)
     period = 250e-12

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import kappa  # noqa: E402
-import loop  # noqa: E402
-from loop import FREF, RING, WINDOW_BELOW_VDD, Corner, SimulationError, driver, simulate  # noqa: E402
+from benches.deck import (FREF, RING, WINDOW_BELOW_VDD, SimulationError, driver, filter_elements,  # noqa: E402
+                          header_parameters, ring_average, simulate)
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
@@ -386,7 +386,7 @@ def idle_dip(wave, edge_s, period_s):
     if np.count_nonzero(inside) < 20:
         raise MeasurementError(f"too few vctrl samples around the edge at {edge_s * 1e9:.3f} ns")
     grid = np.arange(edge_s - DIP_LINE_NS * 1e-9, edge_s + DIP_LINE_NS * 1e-9, DIP_GRID_PS * 1e-12)
-    averaged = np.array([loop.ring_average(wave.time, wave["xcore.vctrl"], point, period_s) for point in grid])
+    averaged = np.array([ring_average(wave.time, wave["xcore.vctrl"], point, period_s) for point in grid])
     line = averaged[0] + (averaged[-1] - averaged[0]) * (grid - grid[0]) / (grid[-1] - grid[0])
     below = np.clip(line - averaged, 0.0, None)
     depth = float(below.max())
@@ -435,8 +435,8 @@ def realignment(corner, band, end, cost):
 
 
 def filter_values(corner):
-    parameters = loop.header_parameters(corner.header.read_text())
-    return loop.filter_elements(corner.netlist.read_text(), parameters)
+    parameters = header_parameters(corner.header.read_text())
+    return filter_elements(corner.netlist.read_text(), parameters)
 
 
 def measure(corner, frequencies=None):

@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import SimulationError, initial_conditions, parse_snapshot, snapshot_commands, vector  # noqa: E402
+from benches.deck import (Corner, SimulationError, driver, initial_conditions, parse_snapshot, pwl,  # noqa: E402
+                          snapshot_commands, vector)
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.static import (bracketed_root, equilibrium_time, idle_corrected_charge, search_codes,  # noqa: E402
@@ -104,23 +105,6 @@ SAVED = ["ref_src", "ref_p", "ref_n", "s4p", "s4n", "s1p", "s1n", "ref_pfd", "fb
 
 class Unbalanced(MeasurementError):
     """A seed whose pump has no zero of charge within the trim's reach, as when a clamp conducts."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @staticmethod
-    def from_environment():
-        try:
-            return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                          Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
-        except KeyError as missing:
-            raise SystemExit(f"injection: {missing} is not set; run this bench through signoff") from None
 
 
 @dataclass(frozen=True)
@@ -284,24 +268,6 @@ TOP_NODES = ["ref_in", "ref_p", "ref_n", "ref_pfd", "r3p", "r3n", "s4p", "s4n", 
              "early", "early_b", "div_en", "drvref_a", "drvref_b", "drvdiv_a", "drvdiv_b", "drvrst_a", "drvrst_b",
              "pfd_rst", "band0", "band1", "band2", "nsel0", "nsel1", "inj_en"]
 SOLVED = ("xref.vctrl_ref", "xref.vbn_ref")
-
-
-def pwl(points):
-    return " ".join(f"{time:.6f}n {{{level}*vdd}}" for time, level in points)
-
-
-def driver(name, source, output, fins=3):
-    """Two transistor inverters between a bench source and a block input."""
-    return [
-        f"R{name} {source} {name}_a 200",
-        f"N{name}_n1 {name}_b {name}_a 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}_p1 {name}_b {name}_a vdd vdd pmos_rvt l=20n nfin=3",
-        f"N{name}_n2 {output} {name}_b 0 0 nmos_rvt l=20n nfin={fins}",
-        f"N{name}_p2 {output} {name}_b vdd vdd pmos_rvt l=20n nfin={fins}",
-        f"C{name}_a {name}_a 0 {{wire_cap}}",
-        f"C{name}_b {name}_b 0 {{wire_cap}}",
-        f"C{name}_out {output} 0 {{wire_cap}}",
-    ]
 
 
 def step_source(name, change_ns, before, after):
@@ -826,7 +792,7 @@ BENCH_NICENESS = 10
 
 
 def main():
-    corner = Corner.from_environment()
+    corner = Corner.from_environment("injection")
 
     # yield the cores to the whole-loop runs, which set the sign-off run's length
     os.nice(BENCH_NICENESS)

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import driver, pwl  # noqa: E402
+from benches.deck import Corner, SimulationError, driver, pwl  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.kappa import held_dips_mv, kappa_slope, realignment_points, worst_kappa  # noqa: E402
@@ -60,31 +60,10 @@ STOP_AFTER_NS = 0.15
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @staticmethod
-    def from_environment():
-        try:
-            return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                          Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
-        except KeyError as missing:
-            raise SystemExit(f"kappa: {missing} is not set; run this bench through signoff") from None
-
-
-@dataclass(frozen=True)
 class Run:
     log: str
     cpu_s: float
     points: int
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or measured nothing."""
 
 
 def simulate(corner, name, body):
@@ -366,7 +345,7 @@ BENCH_NICENESS = 10
 
 
 def main():
-    corner = Corner.from_environment()
+    corner = Corner.from_environment("kappa")
 
     # yield the cores to the whole-loop runs, which set the sign-off run's length
     os.nice(BENCH_NICENESS)

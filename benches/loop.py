@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -15,6 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.deck import (FREF, RING, T_REF, WINDOW_BELOW_VDD, Corner, Run, SimulationError, driver,  # noqa: E402
+                          filter_elements, header_parameters, initial_conditions, parse_snapshot, pwl, ring_average,
+                          simulate, snapshot_commands, vector)
 from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
@@ -24,14 +26,9 @@ from measure.recurrence import filter_share, fit_loop, model_error_pct  # noqa: 
 from measure.spur import reference_spur  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
-FREF = 250e6
-T_REF = 1 / FREF
 T_REF_NS = T_REF * 1e9
 RATIOS = (12, 14, 16)
 NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
-
-# Control window below vdd, fast end first
-WINDOW_BELOW_VDD = (0.44, 0.36)
 
 # Pump trim law: up current = down current * (TRIM_LOW + code * (TRIM_HIGH - TRIM_LOW) / TRIM_CODES)
 TRIM_LOW, TRIM_HIGH, TRIM_CODES = 0.70, 1.45, 127
@@ -73,23 +70,6 @@ FB_HOLD_NS = 0.08
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @staticmethod
-    def from_environment():
-        try:
-            return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                          Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
-        except KeyError as missing:
-            raise SystemExit(f"loop: {missing} is not set; run this bench through signoff") from None
-
-
-@dataclass(frozen=True)
 class Setup:
     ratio: int
     band: int
@@ -100,40 +80,10 @@ class Setup:
 
 
 @dataclass(frozen=True)
-class Run:
-    name: str
-    log: str
-    cpu_s: float
-
-
-@dataclass(frozen=True)
 class Usage:
     cpu_s: float
     points: int
     iterations: int
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or measured nothing."""
-
-
-def simulate(corner, name, body):
-    """Run one deck in the corner's folder; returns its log and the CPU time it took."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    deck.write_text(f"* cistern-edge {name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
-    print(f"loop: running {name} at {corner.name}", file=sys.stderr, flush=True)
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=corner.folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN|failed!|=\s*failed", line)]
-    if process.returncode or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {process.returncode}'}); see {log}")
-    return Run(name, text, usage.ru_utime + usage.ru_stime)
 
 
 def run_usage(run):
@@ -174,24 +124,6 @@ def without_repeated_times(text):
 def read_wave(path):
     path.write_text(without_repeated_times(path.read_text()))
     return read_wrdata(path, SAVED)
-
-
-def driver(name, source, output):
-    """Two transistor inverters between a bench source and a block input."""
-    return [
-        f"R{name} {source} {name}_a 200",
-        f"N{name}_n1 {name}_b {name}_a 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}_p1 {name}_b {name}_a vdd vdd pmos_rvt l=20n nfin=3",
-        f"N{name}_n2 {output} {name}_b 0 0 nmos_rvt l=20n nfin=3",
-        f"N{name}_p2 {output} {name}_b vdd vdd pmos_rvt l=20n nfin=3",
-        f"C{name}_a {name}_a 0 {{wire_cap}}",
-        f"C{name}_b {name}_b 0 {{wire_cap}}",
-        f"C{name}_out {output} 0 {{wire_cap}}",
-    ]
-
-
-def pwl(points):
-    return " ".join(f"{time:.6f}n {{{level}*vdd}}" for time, level in points)
 
 
 def clipped(points):
@@ -259,42 +191,6 @@ CORE = ("Xcore ref_in clk_out early band0 band1 band2 trim0 trim1 trim2 trim3 tr
         "nsel0 nsel1 hold0 hold1 bias_en div_en inj_en pfd_rst vdd 0 mdll_core")
 SAVED = ["xcore.ref_pfd", "xcore.fb", "xcore.clk", "xcore.vctrl", "xcore.ref_p", "xcore.ref_n", "xcore.s4p", "xcore.s4n",
          "xcore.up", "xcore.dn", "clk_out", "i(vsupply)"]
-
-
-def vector(name):
-    return name if name.startswith("i(") else f"v({name})"
-
-
-def initial_conditions(voltages):
-    """.ic cards for (node, volts) pairs, eight to a card."""
-    pairs = [f"v({node})={value:.9g}" for node, value in voltages]
-    return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-
-
-def snapshot_commands(nodes):
-    """Control lines that print the time and every node's voltage at the run's last point."""
-    return ["let last = length(time) - 1", "print time[last]"] + [f"print v({node})[last]" for node in nodes]
-
-
-def parse_snapshot(log, nodes, stop_ns):
-    """Node voltages printed by snapshot_commands, checked for every node and for the stop time."""
-    end = re.search(r"(?m)^time\[last\]\s*=\s*(\S+)", log)
-    if not end:
-        raise SimulationError("the snapshot's time was not printed")
-    if abs(float(end[1]) * 1e9 - stop_ns) > 1e-3:
-        raise SimulationError(f"the snapshot was taken at {float(end[1]) * 1e9:.4f} ns, not at {stop_ns:.4f} ns")
-    found = {}
-    for match in re.finditer(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)\s*$", log):
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            raise SimulationError(f"the snapshot of {match[1]} reads {match[2]!r}") from None
-    missing = [node for node in nodes if node not in found]
-    if missing:
-        raise SimulationError(f"the snapshot lacks {len(missing)} nodes, {missing[0]} first")
-    if not all(math.isfinite(found[node]) for node in nodes):
-        raise SimulationError("the snapshot holds a voltage that is not finite")
-    return {node: found[node] for node in nodes}
 
 
 def parse_node_list(log):
@@ -408,83 +304,6 @@ def vctrl_correction(target_ps, measured_ps, slope_ps_per_v):
     if not (math.isfinite(slope_ps_per_v) and slope_ps_per_v != 0):
         raise MeasurementError(f"the error's slope against vctrl is {slope_ps_per_v!r} ps/V")
     return (target_ps - measured_ps) / slope_ps_per_v
-
-
-def ring_average(time, signal, center_s, period_s):
-    """Mean of a signal over one period centred on a time, clear of the ring-rate ripple."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    start, stop = center_s - period_s / 2, center_s + period_s / 2
-    if not (period_s > 0 and time[0] <= start and stop <= time[-1]):
-        raise MeasurementError(f"the average over {start:.4g} to {stop:.4g} s falls outside the waveform")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    values = np.interp(grid, time, signal)
-    return float(np.trapezoid(values, grid) / period_s)
-
-
-def header_parameters(text):
-    """Numeric .param values of a deck's header, by name."""
-    found = {}
-    for match in re.finditer(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text):
-        found[match[1].lower()] = spice_number(match[2])
-    return found
-
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix (2.2p, 2k, 1meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:ohm|[fhvas])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
-
-def element_value(expression, parameters):
-    """Value of an element written as a number or {number*parameter*...}."""
-    factors = expression.strip().strip("{}").split("*")
-    value = 1.0
-    for factor in factors:
-        factor = factor.strip().lower()
-        if factor in parameters:
-            value *= parameters[factor]
-        else:
-            value *= spice_number(factor)
-    return value
-
-
-def filter_elements(netlist, parameters):
-    """R, C1 and C2 of the loop_filter subcircuit at a corner (ohm, F, F).
-
-    C1 is every capacitor on the input (pump) port, C2 every other capacitor, and R the
-    resistors in series from input to output. Wire loads are left out.
-    """
-    block = re.search(r"(?ims)^\.subckt\s+loop_filter\s+(.*?)$(.*?)^\.ends", netlist)
-    if not block:
-        raise MeasurementError("the netlist holds no loop_filter subcircuit")
-    ports = block[1].split()
-    if len(ports) < 2:
-        raise MeasurementError("the loop_filter subcircuit has no input and output ports")
-    source = ports[0].lower()
-    resistance, c1, c2 = 0.0, 0.0, 0.0
-    for line in block[2].splitlines():
-        words = line.split("$")[0].split()
-        if len(words) < 4 or words[0][0].lower() not in "rc" or "wire_cap" in words[3]:
-            continue
-        try:
-            value = element_value(words[3], parameters)
-        except ValueError as error:
-            raise MeasurementError(f"loop_filter: {error}") from None
-        if words[0][0].lower() == "r":
-            resistance += value
-        elif source in (words[1].lower(), words[2].lower()):
-            c1 += value
-        else:
-            c2 += value
-    if not (resistance > 0 and c1 > 0 and c2 > 0):
-        raise MeasurementError(f"loop_filter: R, C1 or C2 not found (R {resistance:g}, C1 {c1:g}, C2 {c2:g})")
-    return resistance, c1, c2
 
 
 def pump_operating_point(corner, setup):
@@ -942,22 +761,6 @@ def power_mw(data, vdd, start_s, stop_s):
     return -current * vdd * 1e3
 
 
-# ring with replica, reference buffer and its converters as loaded in the core
-RING = [
-    "Vband0 band0 0 0", "Vband1 band1 0 0", "Vband2 band2 0 0", "Vref ref_in 0 0", "Vsel sel 0 0", "Vselb sel_b 0 {vdd}",
-    "Vbias bias_en 0 {vdd}",
-    "Xbias vctrl vbn band0 band1 band2 bias_en vdd 0 replica_bias",
-    "Xref ref_in ref_p ref_n ref_pfd vctrl vbn band0 band1 band2 vdd 0 ref_buffer",
-    "Xmux s4n s4p ref_p ref_n sel sel_b s1p s1n vctrl vbn band0 band1 band2 vdd 0 mux_stage",
-    "Xstage2 s1p s1n s2p s2n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xstage3 s2p s2n s3p s3n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xstage4 s3p s3n s4p s4n vctrl vbn band0 band1 band2 vdd 0 delay_stage",
-    "Xclk s4n s4p clk vdd 0 ring_to_cmos", "Xtap1 s1p s1n tap1 vdd 0 ring_to_cmos", "Xtap2 s2p s2n tap2 vdd 0 ring_to_cmos",
-    "Xtap4 s4n s4p tap4 vdd 0 ring_to_cmos", "Xtapr ref_p ref_n tapr vdd 0 ring_to_cmos",
-    "Ntap_n tapl clk 0 0 nmos_rvt l=20n nfin=4", "Ntap_p tapl clk vdd vdd pmos_rvt l=20n nfin=4", "Ctapl tapl 0 {wire_cap}",
-]
-
-
 def ring_frequencies(corner, points, name="preset"):
     """Ring frequency (Hz) at each (band, vctrl below vdd), loaded as in the core, from short runs."""
     lines = [f".include \"{ROOT / 'circuits' / 'mdll_core.sp'}\"", "Vsupply vdd 0 {vdd}",
@@ -1138,11 +941,9 @@ def compare_model(corner, outcome, share_a, block_runs):
     step, the model's less its settled error. Without a model, model_error_pct stays unprinted and
     its row fails.
     """
-    import blocks
     import model
     from measure.model_run import parse_figures, step_errors
 
-    # blocks imports this file as a module of its own, so its SimulationError is another class
     try:
         errors, _ = step_response(corner, outcome.main, share_a, outcome.step_from_ns)
         transistors = errors[1:] - errors[0]
@@ -1158,8 +959,7 @@ def compare_model(corner, outcome, share_a, block_runs):
         settled = parse_figures(text, ["settled_error_ps"])["settled_error_ps"]
         predicted = np.array(step_errors(text, transistors.size)) - settled
         difference = model_error_pct(predicted, transistors, 0, transistors.size - 1)
-    except (blocks.SimulationError, blocks.kappa.SimulationError, SimulationError, MeasurementError,
-            model.ModelError) as error:
+    except (SimulationError, MeasurementError, model.ModelError) as error:
         print(f"loop: no model comparison: {error}")
         return
     for index, (ours, theirs) in enumerate(zip(transistors, predicted)):
@@ -1169,7 +969,7 @@ def compare_model(corner, outcome, share_a, block_runs):
 
 
 def main():
-    corner = Corner.from_environment()
+    corner = Corner.from_environment("loop")
     parameters = header_parameters(corner.header.read_text())
     resistance, c1, c2 = filter_elements(corner.netlist.read_text(), parameters)
     share_a = filter_share(resistance, c1, c2, T_REF)

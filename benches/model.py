@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import noise as noise_budget  # noqa: E402
-from loop import T_REF, Corner, SimulationError  # noqa: E402
+from benches.deck import T_REF, Corner, SimulationError  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model_run import ModelRunError, parse_figures, worst  # noqa: E402
 from measure.params import KEYS, TEXT_KEYS, write_params  # noqa: E402
@@ -139,11 +139,7 @@ BENCH_NICENESS = 10
 
 
 def main():
-    try:
-        corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]).resolve())
-    except KeyError as missing:
-        raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
+    corner = Corner.from_environment("model")
 
     # yield the cores to the whole-loop runs, which set the sign-off run's length
     os.nice(BENCH_NICENESS)

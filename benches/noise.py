@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from benches.deck import FREF, RING, Corner, SimulationError, driver, simulate  # noqa: E402
 from blocks import ENDS, code_levels, operating_point  # noqa: E402
-from loop import FREF, RING, Corner, SimulationError, driver, simulate  # noqa: E402
 from measure import noise  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.params import read_params  # noqa: E402

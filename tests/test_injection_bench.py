@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import injection  # noqa: E402
+from benches import deck  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import Waveform  # noqa: E402
 
@@ -90,7 +91,7 @@ def test_unknown_cell_fails():
 
 # deck text
 
-CORNER = injection.Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
+CORNER = deck.Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
 NAMES = {instance.lower(): f"{cell}__{instance.lower()}" for instance, cell, _ in injection.INSTANCES + [injection.PUMP]}
 
 
@@ -123,11 +124,11 @@ def test_charge_run_timing_keeps_every_edge_after_the_release():
 
 def test_snapshot_needs_every_node():
     log = "time[last] = 1.000000e-09\nv(a)[last] = 0.5\n"
-    assert injection.parse_snapshot(log, ["a"], 1.0) == {"a": 0.5}
-    with pytest.raises(injection.SimulationError):
-        injection.parse_snapshot(log, ["a", "b"], 1.0)
-    with pytest.raises(injection.SimulationError):
-        injection.parse_snapshot(log, ["a"], 2.0)
+    assert deck.parse_snapshot(log, ["a"], 1.0) == {"a": 0.5}
+    with pytest.raises(deck.SimulationError):
+        deck.parse_snapshot(log, ["a", "b"], 1.0)
+    with pytest.raises(deck.SimulationError):
+        deck.parse_snapshot(log, ["a"], 2.0)
 
 
 # waveform reading

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
+from benches import deck  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import Waveform  # noqa: E402
 
@@ -145,39 +146,39 @@ def snapshot_log(values, stop_ns=17.0):
 
 
 def test_snapshot_commands_print_every_node():
-    commands = loop.snapshot_commands(NODES)
+    commands = deck.snapshot_commands(NODES)
     assert "print time[last]" in commands
     assert [line for line in commands if line.startswith("print v(")] == [f"print v({node})[last]" for node in NODES]
 
 
 def test_snapshot_round_trip():
     values = dict(zip(NODES, [0.7, 0.3068, 0.3071, 0.503]))
-    assert loop.parse_snapshot(snapshot_log(values), NODES, 17.0) == pytest.approx(values)
+    assert deck.parse_snapshot(snapshot_log(values), NODES, 17.0) == pytest.approx(values)
 
 
 def test_snapshot_missing_node_fails():
     values = dict(zip(NODES[:-1], [0.7, 0.3068, 0.3071]))
-    with pytest.raises(loop.SimulationError, match="lacks 1"):
-        loop.parse_snapshot(snapshot_log(values), NODES, 17.0)
+    with pytest.raises(deck.SimulationError, match="lacks 1"):
+        deck.parse_snapshot(snapshot_log(values), NODES, 17.0)
 
 
 def test_snapshot_at_another_time_fails():
     values = dict(zip(NODES, [0.7, 0.3068, 0.3071, 0.503]))
-    with pytest.raises(loop.SimulationError, match="not at"):
-        loop.parse_snapshot(snapshot_log(values, 16.5), NODES, 17.0)
+    with pytest.raises(deck.SimulationError, match="not at"):
+        deck.parse_snapshot(snapshot_log(values, 16.5), NODES, 17.0)
 
 
 def test_snapshot_without_time_fails():
     log = "\n".join(line for line in snapshot_log(dict(zip(NODES, [0.7, 0.3, 0.3, 0.5]))).splitlines() if "time" not in line)
-    with pytest.raises(loop.SimulationError):
-        loop.parse_snapshot(log, NODES, 17.0)
+    with pytest.raises(deck.SimulationError):
+        deck.parse_snapshot(log, NODES, 17.0)
 
 
 @pytest.mark.parametrize("garbled", ["nan", "3.0e-01x"])
 def test_snapshot_garbled_value_fails(garbled):
     log = snapshot_log(dict(zip(NODES, [0.7, 0.3068, 0.3071, 0.503]))).replace("3.068000000000e-01", garbled)
-    with pytest.raises(loop.SimulationError):
-        loop.parse_snapshot(log, NODES, 17.0)
+    with pytest.raises(deck.SimulationError):
+        deck.parse_snapshot(log, NODES, 17.0)
 
 
 def test_node_list_leaves_out_device_nodes():
@@ -192,7 +193,7 @@ def test_node_list_leaves_out_device_nodes():
 
 
 def test_node_list_without_vctrl_fails():
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(deck.SimulationError):
         loop.parse_node_list("    band0               : voltage, real, 22 long\n")
 
 
@@ -206,13 +207,13 @@ def test_shift_moves_the_filter_only():
 
 
 def test_shift_without_vctrl_fails():
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(deck.SimulationError):
         loop.moved_snapshot({"xcore.pump_out": 0.31}, 0.001)
 
 
 def test_initial_conditions_hold_every_pair():
     voltages = [(f"xcore.n{index}", 0.001 * index) for index in range(20)]
-    cards = loop.initial_conditions(voltages)
+    cards = deck.initial_conditions(voltages)
     assert len(cards) == 3 and all(card.startswith(".ic ") for card in cards)
     pairs = " ".join(cards).replace(".ic ", "").split()
     assert pairs[5] == "v(xcore.n5)=0.005" and len(pairs) == 20
@@ -251,20 +252,20 @@ def test_ring_average_removes_the_ripple():
     time = np.linspace(0, 4e-9, 40001)
     period = 250e-12
     vctrl = 0.3 + 0.5e-3 * np.sin(2 * np.pi * time / period + 0.7) + 0.1e-3 * (time > 2e-9)
-    assert loop.ring_average(time, vctrl, 1e-9, period) == pytest.approx(0.3, abs=1e-7)
-    assert loop.ring_average(time, vctrl, 3e-9, period) == pytest.approx(0.3001, abs=1e-7)
+    assert deck.ring_average(time, vctrl, 1e-9, period) == pytest.approx(0.3, abs=1e-7)
+    assert deck.ring_average(time, vctrl, 3e-9, period) == pytest.approx(0.3001, abs=1e-7)
 
 
 def test_ring_average_outside_the_wave_fails():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(MeasurementError):
-        loop.ring_average(time, np.zeros(101), 0.05e-9, 250e-12)
+        deck.ring_average(time, np.zeros(101), 0.05e-9, 250e-12)
 
 
 # filter
 
 def test_filter_elements_at_a_corner():
-    resistance, c1, c2 = loop.filter_elements(FILTER, CORNER_PARAMETERS)
+    resistance, c1, c2 = deck.filter_elements(FILTER, CORNER_PARAMETERS)
     assert resistance == pytest.approx(2.4e3)
     assert c1 == pytest.approx(1.76e-12)
     assert c2 == pytest.approx(0.32e-12)
@@ -272,34 +273,34 @@ def test_filter_elements_at_a_corner():
 
 def test_filter_with_an_inner_node():
     text = FILTER.replace("R1 in out {2k*res_scale}", "R1 in mid {1.5k*res_scale}\nR2 mid out {0.5k*res_scale}\nC3 mid vdd {0.1p*cap_scale}")
-    resistance, c1, c2 = loop.filter_elements(text, CORNER_PARAMETERS)
+    resistance, c1, c2 = deck.filter_elements(text, CORNER_PARAMETERS)
     assert resistance == pytest.approx(2.4e3)
     assert c2 == pytest.approx(0.4e-12)
 
 
 def test_filter_missing_fails():
     with pytest.raises(MeasurementError):
-        loop.filter_elements(FILTER.replace("loop_filter", "other_filter"), CORNER_PARAMETERS)
+        deck.filter_elements(FILTER.replace("loop_filter", "other_filter"), CORNER_PARAMETERS)
 
 
 def test_filter_garbled_value_fails():
     with pytest.raises(MeasurementError):
-        loop.filter_elements(FILTER.replace("2.2p", "2.2q"), CORNER_PARAMETERS)
+        deck.filter_elements(FILTER.replace("2.2p", "2.2q"), CORNER_PARAMETERS)
 
 
 def test_filter_unknown_parameter_fails():
     with pytest.raises(MeasurementError):
-        loop.filter_elements(FILTER, {"res_scale": 1.0})
+        deck.filter_elements(FILTER, {"res_scale": 1.0})
 
 
 def test_header_parameters():
     header = "* tt\n.include models\n.option seed=1\n.param vdd=0.7\n.param res_scale=1.2\n.param wire_cap=0.15e-15\n"
-    assert loop.header_parameters(header) == pytest.approx({"vdd": 0.7, "res_scale": 1.2, "wire_cap": 0.15e-15})
+    assert deck.header_parameters(header) == pytest.approx({"vdd": 0.7, "res_scale": 1.2, "wire_cap": 0.15e-15})
 
 
 @pytest.mark.parametrize("text, value", [("2.2p", 2.2e-12), ("2k", 2e3), ("1meg", 1e6), ("0.15e-15", 0.15e-15), ("6", 6.0)])
 def test_spice_numbers(text, value):
-    assert loop.spice_number(text) == pytest.approx(value)
+    assert deck.spice_number(text) == pytest.approx(value)
 
 
 # edges and figures
@@ -316,18 +317,18 @@ def test_paired_errors_without_fb_fail():
 
 
 def test_run_usage():
-    run = loop.Run("main", "Transient timepoints = 46512\nTransient iterations = 140233\n", 1234.5)
+    run = deck.Run("main", "Transient timepoints = 46512\nTransient iterations = 140233\n", 1234.5)
     assert loop.run_usage(run) == loop.Usage(1234.5, 46512, 140233)
 
 
 def test_run_usage_missing_fails():
-    with pytest.raises(loop.SimulationError):
-        loop.run_usage(loop.Run("main", "Total analysis time (seconds) = 3\n", 3.0))
+    with pytest.raises(deck.SimulationError):
+        loop.run_usage(deck.Run("main", "Total analysis time (seconds) = 3\n", 3.0))
 
 
 def test_usage_of_several_runs_adds_up():
-    runs = [loop.Run("trial0", "Transient timepoints = 10\nTransient iterations = 30\n", 5.0),
-            loop.Run("trial1", "Transient timepoints = 12\nTransient iterations = 40\n", 6.5)]
+    runs = [deck.Run("trial0", "Transient timepoints = 10\nTransient iterations = 30\n", 5.0),
+            deck.Run("trial1", "Transient timepoints = 12\nTransient iterations = 40\n", 6.5)]
     assert loop.combined_usage(runs) == loop.Usage(11.5, 22, 70)
 
 
@@ -364,17 +365,17 @@ def square_wave(rising_s, half_s, ramp_s=2e-12):
 def test_output_offsets_of_a_known_wave():
     ratio, short_ps = 16, 4.8
     references = loop.main_edges()[1:] * 1e-9 + 80e-12
-    cycle = loop.T_REF / ratio
+    cycle = deck.T_REF / ratio
     lengths = np.tile(np.full(ratio, cycle + short_ps * 1e-12 / ratio), references.size)
     lengths[::ratio] -= short_ps * 1e-12
     clock = references[0] + 53e-12 - lengths[0] + np.concatenate([[0.0], np.cumsum(lengths)])
 
     # sample both waves on the union of their breakpoints, so the crossings are exact
-    waves = {"xcore.ref_pfd": square_wave(references, loop.T_REF / 2), "clk_out": square_wave(clock, cycle / 2)}
+    waves = {"xcore.ref_pfd": square_wave(references, deck.T_REF / 2), "clk_out": square_wave(clock, cycle / 2)}
     time = np.unique(np.concatenate([wave[0] for wave in waves.values()]))
     data = Waveform(Path("known"), time, {name: np.interp(time, *wave) for name, wave in waves.items()})
 
-    corner = loop.Corner("tt", 0.7, Path("h"), Path("n"), Path("."))
+    corner = deck.Corner("tt", 0.7, Path("h"), Path("n"), Path("."))
     outcome = SimpleNamespace(main=data, setup=loop.Setup(ratio, 4, 0.3), compared=loop.COMPARED_CYCLES)
     offsets, pattern = loop.output_offsets(corner, outcome)
     assert offsets == pytest.approx(np.full(loop.COMPARED_CYCLES, -short_ps), abs=0.01)
@@ -389,15 +390,15 @@ def test_output_offsets_of_a_known_wave():
 
 # decks
 
-def deck(tmp_path, **options):
-    corner = loop.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+def bench_deck(tmp_path, **options):
+    corner = deck.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     setup = loop.Setup(16, 4, 0.3)
     voltages = [("xcore.vctrl", 0.3), ("xcore.pump_out", 0.3)]
     return loop.loop_deck(corner, setup, 92.0, loop.main_edges(), tmp_path / "w.txt", voltages, 0.0, 0.1, **options)
 
 
 def test_deck_from_rest_uses_uic(tmp_path):
-    text = deck(tmp_path)
+    text = bench_deck(tmp_path)
     tran = [line for line in text.splitlines() if line.startswith("tran ")]
     assert tran == ["tran 0.5p 92.0000n 0 2.0p uic"]
     assert ".options method=trap klu" in text and "set num_threads=1" in text
@@ -405,7 +406,7 @@ def test_deck_from_rest_uses_uic(tmp_path):
 
 
 def test_deck_from_a_snapshot_holds_nodes_in_its_operating_point(tmp_path):
-    text = deck(tmp_path, nodes=NODES, from_rest=False)
+    text = bench_deck(tmp_path, nodes=NODES, from_rest=False)
     assert [line for line in text.splitlines() if line.startswith("tran ")] == ["tran 0.5p 92.0000n 0 2.0p"]
     saved = " ".join(line for line in text.splitlines() if line.startswith("save "))
     assert all(f"v({node})" in saved for node in NODES)
@@ -434,7 +435,7 @@ def test_substitute_edges_are_shorter():
 def test_behavioural_start_gives_the_intended_error():
     ends, vdd, ratio = (4.4e9, 3.6e9), 0.7, 16
     vctrl = loop.behavioural_start(ends, vdd, ratio, -4.0, 10.0)
-    slow_v, fast_v = vdd - loop.WINDOW_BELOW_VDD[1], vdd - loop.WINDOW_BELOW_VDD[0]
+    slow_v, fast_v = vdd - deck.WINDOW_BELOW_VDD[1], vdd - deck.WINDOW_BELOW_VDD[0]
     frequency = ends[1] * np.exp(np.log(ends[0] / ends[1]) * (vctrl - slow_v) / (fast_v - slow_v))
     error_ps = loop.T_REF_NS * 1e3 - (-4.0) - ratio / frequency * 1e12
     assert error_ps == pytest.approx(10.0, abs=1e-6)
@@ -476,11 +477,11 @@ def test_missing_environment_stops_the_bench(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
-        loop.Corner.from_environment()
+        deck.Corner.from_environment("loop")
 
 
 def test_failed_simulation_raises(tmp_path):
-    corner = loop.Corner("tt", 0.7, tmp_path / "missing_header.spice", tmp_path / "missing_cells.spice", tmp_path)
-    with pytest.raises(loop.SimulationError):
-        loop.simulate(corner, "broken", "Vx a 0 1\nRx a 0 1k\n.tran 1p 10p")
+    corner = deck.Corner("tt", 0.7, tmp_path / "missing_header.spice", tmp_path / "missing_cells.spice", tmp_path)
+    with pytest.raises(deck.SimulationError):
+        deck.simulate(corner, "broken", "Vx a 0 1\nRx a 0 1k\n.tran 1p 10p")
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import kappa  # noqa: E402
+from benches import kappa_runs  # noqa: E402
 from benches.deck import (FREF, RING, WINDOW_BELOW_VDD, SimulationError, driver, filter_elements,  # noqa: E402
                           header_parameters, ring_average, simulate)
 from measure.edges import crossings, differential_crossings  # noqa: E402
@@ -404,17 +404,17 @@ def realignment(corner, band, end, cost):
     The path offset is the reference pair's crossing less ref_pfd's edge, less the ring pair's
     crossing before an fb edge less that fb edge: the error at the mux when the PFD reads zero.
     """
-    hold = kappa.ENDS[end][:2]
-    pump = kappa.pump_operating_point(corner, band, hold)
-    start = pump | kappa.replica_operating_point(corner, band, pump["pump_out"])
-    found = kappa.probe(corner, band, end, start)
-    result = kappa.realign(corner, band, end, start, found)
+    hold = kappa_runs.ENDS[end][:2]
+    pump = kappa_runs.pump_operating_point(corner, band, hold)
+    start = pump | kappa_runs.replica_operating_point(corner, band, pump["pump_out"])
+    found = kappa_runs.probe(corner, band, end, start)
+    result = kappa_runs.realign(corner, band, end, start, found)
     cost.add("kappa", found.run.cpu_s + result.run.cpu_s)
 
     # the idle dip at the first falling reference edge between windows, on the hold
-    wave = kappa.read_wave(corner.folder / f"kappa_b{band}_{end}.txt")
+    wave = kappa_runs.read_wave(corner.folder / f"kappa_b{band}_{end}.txt")
     source = crossings(wave.time, wave["ref_in"], corner.vdd / 2, "rising")
-    source = source[source > kappa.PRESET_NS * 1e-9]
+    source = source[source > kappa_runs.PRESET_NS * 1e-9]
     falling = crossings(wave.time, wave["ref_in"], corner.vdd / 2, "falling")
     falling = falling[falling > source[0]] if source.size else falling[:0]
     if falling.size == 0:
@@ -447,8 +447,8 @@ def measure(corner, frequencies=None):
     cost = Cost()
 
     # run the kappa bench's own decks with the pairs saved, a mid-window hold and no placement shift
-    kappa.SAVED = list(dict.fromkeys(kappa.SAVED + PAIR_NODES))
-    kappa.ENDS.setdefault("mid", KAPPA_MID)
+    kappa_runs.SAVED = list(dict.fromkeys(kappa_runs.SAVED + PAIR_NODES))
+    kappa_runs.ENDS.setdefault("mid", KAPPA_MID)
     if frequencies is None:
         print(f"blocks: ring frequencies at {corner.name}", file=sys.stderr, flush=True)
         frequencies = ring_frequencies(corner, cost)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import kappa as bench
+from benches import kappa_runs
 from measure.errors import MeasurementError
 from measure.kappa import KappaError, KappaSlope, held_dips_mv, kappa_slope, realignment_points, worst_kappa
 
@@ -167,31 +168,31 @@ def test_missing_or_garbled_input_fails():
 
 
 def test_placed_edges_keep_the_spread():
-    found = bench.Probe(first_fb_ns=2.7, period_ns=0.25, path_ns=0.08, run=None)
-    edges = bench.placed_edges(found)
-    assert edges.size == len(bench.OFFSETS_PS) + 1
-    assert edges[0] == pytest.approx(2.7 + bench.OFFSETS_PS[0] * 1e-3 - 0.08)
-    steps = np.diff(edges) - (RATIO * 0.25 + bench.INJECTED_OFFSET_PS * 1e-3)
-    assert steps * 1e3 == pytest.approx(np.array(bench.OFFSETS_PS[1:] + (bench.CLOSING_OFFSET_PS,)), abs=1e-9)
-    assert np.ptp(bench.OFFSETS_PS) >= 40.0 and len(bench.OFFSETS_PS) >= 5
+    found = kappa_runs.Probe(first_fb_ns=2.7, period_ns=0.25, path_ns=0.08, run=None)
+    edges = kappa_runs.placed_edges(found)
+    assert edges.size == len(kappa_runs.OFFSETS_PS) + 1
+    assert edges[0] == pytest.approx(2.7 + kappa_runs.OFFSETS_PS[0] * 1e-3 - 0.08)
+    steps = np.diff(edges) - (RATIO * 0.25 + kappa_runs.INJECTED_OFFSET_PS * 1e-3)
+    assert steps * 1e3 == pytest.approx(np.array(kappa_runs.OFFSETS_PS[1:] + (kappa_runs.CLOSING_OFFSET_PS,)), abs=1e-9)
+    assert np.ptp(kappa_runs.OFFSETS_PS) >= 40.0 and len(kappa_runs.OFFSETS_PS) >= 5
 
 
 def test_window_before_the_preset_lets_go_fails():
-    with pytest.raises(bench.SimulationError, match="still preset"):
-        bench.placed_edges(bench.Probe(first_fb_ns=1.2, period_ns=0.25, path_ns=0.08, run=None))
+    with pytest.raises(kappa_runs.SimulationError, match="still preset"):
+        kappa_runs.placed_edges(kappa_runs.Probe(first_fb_ns=1.2, period_ns=0.25, path_ns=0.08, run=None))
 
 
 def test_wave_reader_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(MeasurementError):
-        bench.read_wave(tmp_path / "absent.txt")
+        kappa_runs.read_wave(tmp_path / "absent.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 0.1 0 0.2\n1e-12 oops 1e-12 0.3\n")
     with pytest.raises(MeasurementError):
-        bench.read_wave(garbled)
+        kappa_runs.read_wave(garbled)
     short = tmp_path / "short.txt"
     short.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.3\n")
     with pytest.raises(MeasurementError, match="does not hold"):
-        bench.read_wave(short)
+        kappa_runs.read_wave(short)
 
 
 def test_bands_default_to_the_bounding_pair():

@@ -56,7 +56,7 @@ if the model runs failed. Run it after any change to a block that the table belo
 | pushing_pct_per_pct | pushing | The ring deck at the band and vctrl of N = 16, with vctrl held by the filter's capacitor to vdd and fed from a level that rides on vdd. Ten ring periods before the ripple starts are compared with ten around its first crest, a quarter period later, so the replica's and the reference buffer's lag is included. Signed: positive when the ring speeds up with the supply. |
 | buffer_ps_per_mv | buffer | output_buffer into 20 fF, fed at 4 GHz with ring levels through 1 kΩ, at vdd ± 10 mV. Delay from the input pair's crossing to clk_out at half the supply. |
 | detector_offset_s | detector | sampling_detector with equal ring-level pairs through 1 kΩ and a driven window, the reference pair leading by −2 to +2 ps in 0.5 ps steps. The threshold lies halfway between the two skews where early changes, so it is good to ±0.25 ps. |
-| kappa | kappa probe and open-loop run | The kappa bench's own runs (benches/kappa.py) at the band of N = 16, with vctrl held by the pump's hold at mid-window, where the preset puts N = 16. Five reference edges are planned at +10, −20, 0, +20 and −10 ps from the ring's own edge, and κ is the slope at zero of the bent fit a + κx + cx². |
+| kappa | kappa probe and open-loop run | The kappa bench's own runs (benches/kappa_runs.py) at the band of N = 16, with vctrl held by the pump's hold at mid-window, where the preset puts N = 16. Five reference edges are planned at +10, −20, 0, +20 and −10 ps from the ring's own edge, and κ is the slope at zero of the bent fit a + κx + cx². |
 | dip_v, dip_s | kappa open-loop run | vctrl at the first falling reference edge between windows, averaged over a ring period to take out the ring's ripple and measured against its straight line across ±0.5 ns. dip_s is the dip's area over its depth, so the model's rectangle moves the ring's phase as much as the real dip. |
 | path_offset_s | kappa open-loop run | Median delay from ref_pfd to the reference pair's crossing, less the median delay from the ring pair's crossing to fb |
 

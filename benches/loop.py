@@ -14,13 +14,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import blocks  # noqa: E402
 from benches.deck import (FREF, RING, T_REF, WINDOW_BELOW_VDD, Corner, Run, SimulationError, driver,  # noqa: E402
                           filter_elements, header_parameters, initial_conditions, parse_snapshot, pwl, ring_average,
                           simulate, snapshot_commands, vector)
+from benches.loop_model import ModelError, build_model, run_model, write_measured  # noqa: E402
 from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.lock import WINDOW_CYCLES, cycle_inputs, judge_lock  # noqa: E402
+from measure.model_run import parse_figures, step_errors  # noqa: E402
 from measure.offset import cycle_pattern_ps, offsets_per_cycle_ps, settled_offset, split_spur  # noqa: E402
 from measure.recurrence import filter_share, fit_loop, model_error_pct  # noqa: E402
 from measure.spur import reference_spur  # noqa: E402
@@ -930,7 +933,6 @@ def report_substitute(corner, ratio, outcome):
 
 def model_blocks(corner, frequencies):
     """The model's block runs, started beside the loop runs; they reuse the preset's ring frequencies."""
-    import blocks
     return blocks.measure(corner, frequencies)
 
 
@@ -941,9 +943,6 @@ def compare_model(corner, outcome, share_a, block_runs):
     step, the model's less its settled error. Without a model, model_error_pct stays unprinted and
     its row fails.
     """
-    import model
-    from measure.model_run import parse_figures, step_errors
-
     try:
         errors, _ = step_response(corner, outcome.main, share_a, outcome.step_from_ns)
         transistors = errors[1:] - errors[0]
@@ -952,14 +951,14 @@ def compare_model(corner, outcome, share_a, block_runs):
             print(f"model_block_{run}_cpu_s = {cpu:.1f}")
         print(f"model_kappa = {values['kappa']:.4f}")
         params = corner.folder / "model_params.txt"
-        model.write_measured(corner, values, notes, params)
-        executable = model.build_model(corner.folder)
-        text = model.run_model(executable, params, corner.folder, f"model_step_n{STEP_RATIO}", scenario="step",
+        write_measured(corner, values, notes, params)
+        executable = build_model(corner.folder)
+        text = run_model(executable, params, corner.folder, f"model_step_n{STEP_RATIO}", scenario="step",
                                ratio=STEP_RATIO, band=outcome.setup.band, trim=outcome.setup.trim)
         settled = parse_figures(text, ["settled_error_ps"])["settled_error_ps"]
         predicted = np.array(step_errors(text, transistors.size)) - settled
         difference = model_error_pct(predicted, transistors, 0, transistors.size - 1)
-    except (SimulationError, MeasurementError, model.ModelError) as error:
+    except (SimulationError, MeasurementError, ModelError) as error:
         print(f"loop: no model comparison: {error}")
         return
     for index, (ours, theirs) in enumerate(zip(transistors, predicted)):

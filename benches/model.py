@@ -4,7 +4,6 @@
 import concurrent.futures
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,59 +14,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import noise as noise_budget  # noqa: E402
 from benches.deck import T_REF, Corner, SimulationError  # noqa: E402
+from benches.loop_model import ModelError, build_model, progress, run_model, write_measured  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model_run import ModelRunError, parse_figures, worst  # noqa: E402
-from measure.params import KEYS, TEXT_KEYS, write_params  # noqa: E402
+from measure.params import KEYS, TEXT_KEYS  # noqa: E402
 
 RATIOS = (12, 14, 16)
 CLOSURES_PS = (0.0, T_REF * 0.5e12, -T_REF * 0.5e12, T_REF * 0.9e12, -T_REF * 0.9e12)
-SEED = 1
 MAX_US = 20.0
 RIPPLE_MV = 10.0
 RIPPLE_HZ = 20e6
-MODEL_TOP = "mdll_model"
-
-
-class ModelError(RuntimeError):
-    """A model that cannot be built or run."""
-
-
-def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
 
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def build_model(folder):
-    """Build the loop model with Verilator into the bench's folder; returns the executable."""
-    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.parent.name == "model" for path in sources):
-        raise ModelError("model/ holds no SystemVerilog, so the loop model cannot be built")
-    build = folder / "model_build"
-    command = ["verilator", "--binary", "-O2", "-Wno-fatal", "--top-module", MODEL_TOP, "-Mdir", str(build),
-               "-o", f"V{MODEL_TOP}", *map(str, sources)]
-    log = folder / "model_build.log"
-    progress(f"building the loop model ({len(sources)} sources)")
-    with open(log, "w") as stream:
-        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    executable = build / f"V{MODEL_TOP}"
-    if done.returncode or not executable.exists():
-        raise ModelError(f"Verilator failed (exit {done.returncode}); see {log}")
-    return executable
-
-
-def run_model(executable, params, folder, name, **plusargs):
-    """One run of the loop model; returns its output text, which is kept as a log."""
-    arguments = [str(executable), f"+params={Path(params).resolve()}", f"+seed={SEED}"]
-    arguments += [f"+{key}={value}" for key, value in plusargs.items()]
-    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(" ".join(arguments) + "\n" + done.stdout + done.stderr)
-    if done.returncode:
-        raise ModelError(f"{name}: the model exited with {done.returncode}; see {folder / f'{name}.log'}")
-    return done.stdout
 
 
 def closure_label(closure_ps):
@@ -124,14 +85,6 @@ def ripple_runs(executable, params, folder):
         print(f"{name}_ps = {jitter:.4f}")
         results.append((name, jitter))
     return results, failed, unlocked
-
-
-def write_measured(corner, values, notes, path):
-    comments = [f"Loop model parameters at {corner.name}, written by benches/model.py from the block runs of benches/blocks.py",
-                "(ring, pump, levels, pushing, buffer, detector and kappa runs on the schematic, filter from the netlist).",
-                f"kappa, the dip and the path offset: band {notes['kappa_band']}, vctrl held at mid-window, "
-                f"offsets {notes['kappa_points']}."]
-    write_params(path, values, comments)
 
 
 # Priority below the whole-loop runs, which set the sign-off run's length

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from logic import scaled_ring, trim_reach_s  # noqa: E402
+from benches.parameter_figures import scaled_ring, trim_reach_s  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.params import ParamsError, read_params, write_params  # noqa: E402
 

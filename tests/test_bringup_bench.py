@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bringup  # noqa: E402
-from logic import settled_error_s  # noqa: E402
+from benches.parameter_figures import settled_error_s  # noqa: E402
 from measure.params import read_params  # noqa: E402
 
 

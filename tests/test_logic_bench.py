@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+from benches import parameter_figures  # noqa: E402
 from measure.model_run import parse_figures, step_errors  # noqa: E402
 from measure.params import read_params  # noqa: E402
 from measure.recurrence import filter_share, model_error_pct, simulate_errors  # noqa: E402
@@ -27,55 +28,55 @@ def params(base=1.0, reset_s=50e-12, bits=(0.0,) * 7):
 
 
 def test_settled_error_on_each_side_of_unit_ratio():
-    assert logic.settled_error_s(params(base=1.0), 0) == 0
-    assert logic.settled_error_s(params(base=1.5), 0) == pytest.approx(25e-12)
-    assert logic.settled_error_s(params(base=0.5), 0) == pytest.approx(-50e-12)
+    assert parameter_figures.settled_error_s(params(base=1.0), 0) == 0
+    assert parameter_figures.settled_error_s(params(base=1.5), 0) == pytest.approx(25e-12)
+    assert parameter_figures.settled_error_s(params(base=0.5), 0) == pytest.approx(-50e-12)
 
 
 def test_trim_bits_add_to_the_ratio():
     values = params(base=0.7, bits=tuple(0.01 * 2**j for j in range(7)))
-    assert logic.trim_ratio(values, 0) == pytest.approx(0.7)
-    assert logic.trim_ratio(values, 5) == pytest.approx(0.75)
-    assert logic.trim_ratio(values, 127) == pytest.approx(1.97)
+    assert parameter_figures.trim_ratio(values, 0) == pytest.approx(0.7)
+    assert parameter_figures.trim_ratio(values, 5) == pytest.approx(0.75)
+    assert parameter_figures.trim_ratio(values, 127) == pytest.approx(1.97)
 
 
 @pytest.mark.parametrize("code", [-1, 128, 1.5])
 def test_trim_code_out_of_range_fails(code):
-    with pytest.raises(logic.BenchError):
-        logic.trim_ratio(params(), code)
+    with pytest.raises(parameter_figures.BenchError):
+        parameter_figures.trim_ratio(params(), code)
 
 
 def test_path_offset_puts_the_balance_at_the_code():
     values = params(base=0.7, reset_s=50e-12, bits=tuple(0.01 * 2**j for j in range(7)))
-    offset = logic.path_offset_for_code(values, 40)
-    assert offset + logic.settled_error_s(values, 40) == pytest.approx(values["detector_offset_s"])
-    assert logic.settled_error_s(values, 40) == pytest.approx(50e-12 * 0.1)
+    offset = parameter_figures.path_offset_for_code(values, 40)
+    assert offset + parameter_figures.settled_error_s(values, 40) == pytest.approx(values["detector_offset_s"])
+    assert parameter_figures.settled_error_s(values, 40) == pytest.approx(50e-12 * 0.1)
 
 
 @pytest.mark.parametrize("base, expected", [(0.7, 30), (1.3, 0)])
 def test_zero_error_code_in_both_directions(base, expected):
     values = params(base=base, bits=tuple(0.01 * 2**j for j in range(7)))
-    code = logic.zero_error_code(values)
+    code = parameter_figures.zero_error_code(values)
     assert code == expected
-    assert abs(logic.settled_error_s(values, code)) <= min(abs(logic.settled_error_s(values, c)) for c in range(128))
+    assert abs(parameter_figures.settled_error_s(values, code)) <= min(abs(parameter_figures.settled_error_s(values, c)) for c in range(128))
 
 
 def test_loop_gain_of_a_known_band():
-    assert logic.loop_gain(params(), 3) == pytest.approx(3.5 * 40e-6 / (2.6e-12 * 250e6))
+    assert parameter_figures.loop_gain(params(), 3) == pytest.approx(3.5 * 40e-6 / (2.6e-12 * 250e6))
 
 
 def test_loop_gain_needs_a_band():
-    with pytest.raises(logic.BenchError):
-        logic.loop_gain(params(), 8)
+    with pytest.raises(parameter_figures.BenchError):
+        parameter_figures.loop_gain(params(), 8)
 
 
 def test_scaled_ring_moves_only_the_ring():
-    values = logic.scaled_ring(params(), 0.99)
+    values = parameter_figures.scaled_ring(params(), 0.99)
     assert values["ring_b0_slow_hz"] == pytest.approx(0.99 * 3e9)
     assert values["ring_b7_fast_hz"] == pytest.approx(0.99 * 3e9 * math.exp(0.28))
     assert values["icp_dn_a"] == 40e-6
-    with pytest.raises(logic.BenchError):
-        logic.scaled_ring(params(), 0)
+    with pytest.raises(parameter_figures.BenchError):
+        parameter_figures.scaled_ring(params(), 0)
 
 
 def test_case_result_counts_failures():

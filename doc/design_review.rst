@@ -360,9 +360,13 @@ exists.
      - The benches import helpers from one another in a circle (blocks, kappa, loop, model and
        noise), so a change to one bench's deck helper moves the others.
      - moderate
-     - One module of bench helpers (corner, drivers, sources, simulation, snapshots) that every
-       bench imports, and no bench imports another.
-     - *Planned*, with the module of bench helpers: none beyond the benches' own runs.
+     - One module of bench helpers (benches/deck.py: corner, drivers, sources, simulation,
+       snapshots) that every bench imports, and no bench imports another. Runs that two benches
+       share are modules of their own: the kappa bench's runs (benches/kappa_runs.py), the loop
+       model's build and runs (benches/loop_model.py) and the figures of a parameter set
+       (benches/parameter_figures.py).
+     - The unit tests (make test), which import each helper from its own module, and the
+       benches' own runs.
    * - M11
      - The ring's white timing noise of 1.09 ps a cycle sets 2.3 of the 2.4 ps of random jitter,
        about 11 dB above a ring of FOM −157 dBc/Hz at this power, and the impulse-sensitivity sum

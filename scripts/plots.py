@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
+from benches import deck  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 TT = {"name": "tt", "vdd": 0.7, "model": "7nm_TT.pm", "temp": 25}
@@ -36,7 +37,7 @@ def typical_corner():
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem != "mdll_core"))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    return bench.Corner(TT["name"], TT["vdd"], header, netlist, folder)
+    return deck.Corner(TT["name"], TT["vdd"], header, netlist, folder)
 
 
 def tuning(corner):
@@ -52,7 +53,7 @@ def tuning(corner):
     for band in range(8):
         below = np.array(SWEEP_BELOW_VDD)
         axes.plot(corner.vdd - below, [found[band, value] / 1e9 for value in below], marker="o", label=f"band {band}")
-    for level in bench.WINDOW_BELOW_VDD:
+    for level in deck.WINDOW_BELOW_VDD:
         axes.axvline(corner.vdd - level, color="grey", linestyle="--", linewidth=0.8)
     for ghz in (3.0, 3.5, 4.0):
         axes.axhline(ghz, color="grey", linestyle=":", linewidth=0.8)

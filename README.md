@@ -155,7 +155,7 @@ pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setu
 | sw/ | The bring-up code: register driver and bring-up sequence in C |
 | flow/ | The script and settings that take mdll_ctrl through the stock OpenROAD flow |
 | model/ | Real-number models of the blocks, the loop model, and its parameter sets at tt, ss and ff |
-| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, noise, injection, loop, logic, bring-up and flow bench scripts, the logic's testbenches and the bring-up bench's DPI harness |
+| benches/ | ngspice decks of the ring, ripple, divider, pump and detector benches, the kappa, model, noise, injection, loop, logic, bring-up and flow bench scripts, the modules that they share (deck helpers, kappa runs, block runs, loop model runs and parameter-set figures), the logic's testbenches and the bring-up bench's DPI harness |
 | measure/ | Edge, lock, spur, pushing, dip, loop-recurrence, noise, static-error and parameter-file measurements that the benches use |
 | scripts/ | Netlist rules (check_netlists.py), the model's parameter generator, the results table, the plots, and the crossing and wire-load runs (sweeps.py) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

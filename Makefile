@@ -7,7 +7,7 @@ JOBS ?= 3
 BASELINE ?= build/signoff/mdll/spec/values.csv
 BASELINE_LABEL ?= the last full sign-off run in build/signoff
 
-.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic bringup kappa-sweep loop-whole plots phase-noise crossings wireload clean flow
+.PHONY: all setup ci build test signoff pending ring ripple divider pump detector loop kappa model injection model-executable model-params logic bringup kappa-sweep loop-whole plots phase-noise crossings wireload clean flow ring-noise
 
 all: build test
 
@@ -83,6 +83,10 @@ wireload:
 
 clean:
 	rm -rf build
+
+# Seeded noisy transient of the free ring at tt against the noise budget's white figure, outside CI
+ring-noise:
+	$(PYTHON) benches/ring_noise.py --out build/ring_noise_tt
 
 # Flow bench outside signoff, in build/flow/run
 flow:

@@ -113,6 +113,7 @@ make loop-whole          # every ratio as the whole transistor loop at CORNER (C
 make crossings           # each block's shortest bench and the model at the crossings (doc/crossings.md)
 make wireload            # the benches at tt, ss and ff with every wire load doubled (doc/wireload.md)
 make phase-noise         # doc/phase_noise.png from the noise tables of make model at tt, ss and ff
+make ring-noise          # a seeded noisy transient of the free ring at tt against the budget (Noise budget)
 make model-params        # model/params/{tt,ss,ff}.txt from the model bench's block runs
 make model-executable    # build/model/Vmdll_model, the loop model around mdll_ctrl, for runs by hand
 make plots               # doc/tuning_tt.png from its own runs, doc/lock_n16.png from the last loop run at tt

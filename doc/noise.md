@@ -111,6 +111,64 @@ Most of the CPU time is the probe and the two kick runs (163 to 203 s together).
 path about 14 s. The budget must stay under 300 CPU seconds a corner, because CI runs the model
 bench beside the whole loop, so a heavier load than these runs had leaves little margin.
 
+## Direct check of the ring's white noise
+
+The ring's white timing noise a cycle can be checked against a noisy transient of the free ring,
+outside CI and outside signoff:
+
+```
+make ring-noise
+```
+
+The target runs benches/ring_noise.py at tt on the schematic (every block of circuits/, the kit's
+7nm_TT.pm, 25 °C, vdd 0.7 V) in build/ring_noise_tt. It takes band 4 and vctrl 0.3063 V from
+model/params/tt.txt exactly as the budget does, and repeats the budget's own ring runs: the probe, the
+plain and kicked runs, and the held-node .noise at 16 points of a cycle, here at all four stages
+rather than the mux stage and stage 3 alone. From these it recomputes the budget's white figure.
+
+Each stage's outputs then get two current sources, one differential and one common, as the budget
+splits the noise. A source's density at each of the 16 points is the white part of that point's
+held-node noise, as the budget fits it below 100 MHz. The density follows the stage through the
+cycle by a table keyed on its state angle, atan of the output's over the input's differential
+voltage, which turns through π every half cycle, so the sources stay on the stage's own phase
+however far the ring walks. The sources draw unit samples 1 ps apart (250 times the ring frequency)
+from numpy's generator with seed 16, scaled to a deviation of √(W / 2Δ) for a density W and a spacing
+Δ, which gives W below 1/Δ once the samples are joined by straight lines. ngspice reads them through
+a filesource, because trnoise cannot be seeded.
+
+The noisy run and its control are the same deck, with the sources' scale set to 1 and 0. Both run
+500 cycles after 2 ns of settling, with a 1 ps maximum step. The figure is the rms timing error that
+accumulates over 4 cycles of stage 4's rising crossings, divided by √4, which is the timing variance
+added a cycle that the budget gives. Its standard error is taken from the spread over 20 blocks of
+the run. The target fails if the control walks by more than a tenth of the noisy run.
+
+| Figure (fs, tt, schematic) | Value | Run |
+|---|---|---|
+| Direct, white timing noise a cycle | 1160 ± 45 | noisy run of `make ring-noise`, 500 cycles, seed 16 |
+| Direct, rms period | 1160 | the same run |
+| Control, timing walk a cycle | 31 | control run of `make ring-noise` |
+| Budget estimate, white timing noise a cycle | 1090 (1089.5) | benches/noise.py at tt, and its recomputation inside `make ring-noise` |
+| Budget estimate with each stage's own density | 1090 (1089.9) | recomputation inside `make ring-noise` |
+
+The direct run is 6 % above the budget's estimate, 1.6 times its own standard error of 45 fs, and
+well within 30 %. The accumulated error over 1, 2, 8 and 16 cycles gives 1160, 1153, 1185 and
+1128 fs a cycle, so the walk is white. The control's own walk (16 fs rms period, growing with the
+lag) is the slow settling of the ring from its initial condition, not noise. The budget's impulse
+sensitivity sum, the kicked stage standing for the others, and the half-cycle combination of the
+densities are confirmed by this check.
+
+The check does not test the sizing itself, because both sides share it. Each stage's sources are
+independent of the others and their differential and common parts of each other, as in the budget,
+although the replica bias reaches every stage through vbn at once. The white level is taken from the
+held-node noise below 100 MHz and carried up to the sample rate.
+
+The figures are from the output files of the target's first full run at commit a82890c. Its
+simulations finished, and it then stopped on the missing run-time report of the two transients
+before printing, so the figures were read from its waveforms with the target's own functions
+(timing_walk on stage 4's crossings, 500 cycles, lag 4, 20 blocks). That run took 3276 s of CPU
+(28.6 minutes of wall time on two cores, with the machine at a load of about 10). Most of it is the
+two 126 ns transients.
+
 ## Limits of the estimate
 
 - Stage 3's impulse sensitivity stands for every stage, the mux stage included.

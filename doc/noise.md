@@ -162,12 +162,11 @@ independent of the others and their differential and common parts of each other,
 although the replica bias reaches every stage through vbn at once. The white level is taken from the
 held-node noise below 100 MHz and carried up to the sample rate.
 
-The figures are from the output files of the target's first full run at commit a82890c. Its
-simulations finished, and it then stopped on the missing run-time report of the two transients
-before printing, so the figures were read from its waveforms with the target's own functions
-(timing_walk on stage 4's crossings, 500 cycles, lag 4, 20 blocks). That run took 3276 s of CPU
-(28.6 minutes of wall time on two cores, with the machine at a load of about 10). Most of it is the
-two 126 ns transients.
+The figures are from `make ring-noise` at commit a82890c, which printed them all and wrote them
+to ring_noise.txt in its folder. It took 3490 s of CPU, 31.6 minutes of wall time on two cores with
+the machine at a load of about 10. The two 126 ns transients took 1619 and 1625 s of it and the
+budget's own runs 242 s. An earlier run of the same deck and seed gave the same figures to the last
+digit shown.
 
 ## Limits of the estimate
 

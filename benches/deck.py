@@ -211,3 +211,25 @@ RING = [
     "Xtap4 s4n s4p tap4 vdd 0 ring_to_cmos", "Xtapr ref_p ref_n tapr vdd 0 ring_to_cmos",
     "Ntap_n tapl clk 0 0 nmos_rvt l=20n nfin=4", "Ntap_p tapl clk vdd vdd pmos_rvt l=20n nfin=4", "Ctapl tapl 0 {wire_cap}",
 ]
+
+
+@dataclass(frozen=True)
+class Usage:
+    cpu_s: float
+    points: int
+    iterations: int
+
+
+def run_usage(run):
+    """CPU time, time points and Newton iterations of a transient run."""
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", run.log)
+    iterations = re.search(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", run.log)
+    if not (points and iterations):
+        raise SimulationError(f"{run.name}: the log holds no rusage figures")
+    return Usage(run.cpu_s, int(points[1]), int(iterations[1]))
+
+
+def combined_usage(runs):
+    usages = [run_usage(run) for run in runs]
+    return Usage(sum(usage.cpu_s for usage in usages), sum(usage.points for usage in usages),
+                 sum(usage.iterations for usage in usages))

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
-from benches.deck import (FREF, RING, T_REF, WINDOW_BELOW_VDD, Corner, Run, SimulationError, driver,  # noqa: E402
-                          filter_elements, header_parameters, initial_conditions, parse_snapshot, pwl, ring_average,
-                          simulate, snapshot_commands, vector)
+from benches.deck import (FREF, RING, T_REF, WINDOW_BELOW_VDD, Corner, Run, SimulationError,  # noqa: E402
+                          combined_usage, driver, filter_elements, header_parameters, initial_conditions,
+                          parse_snapshot, pwl, ring_average, run_usage, simulate, snapshot_commands, vector)
 from benches.loop_model import ModelError, build_model, run_model, write_measured  # noqa: E402
 from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
@@ -80,28 +80,6 @@ class Setup:
     trim: int = 64
     pump_start: tuple = ()
     first_reference_ns: float = 0.0
-
-
-@dataclass(frozen=True)
-class Usage:
-    cpu_s: float
-    points: int
-    iterations: int
-
-
-def run_usage(run):
-    """CPU time, time points and Newton iterations of a transient run."""
-    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", run.log)
-    iterations = re.search(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", run.log)
-    if not (points and iterations):
-        raise SimulationError(f"{run.name}: the log holds no rusage figures")
-    return Usage(run.cpu_s, int(points[1]), int(iterations[1]))
-
-
-def combined_usage(runs):
-    usages = [run_usage(run) for run in runs]
-    return Usage(sum(usage.cpu_s for usage in usages), sum(usage.points for usage in usages),
-                 sum(usage.iterations for usage in usages))
 
 
 def without_repeated_times(text):

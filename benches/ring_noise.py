@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise as budget  # noqa: E402
-from loop import Corner, SimulationError, run_usage, simulate  # noqa: E402
+from benches.deck import Corner, SimulationError, run_usage, simulate  # noqa: E402
 from measure import jitter, noise  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.params import read_params  # noqa: E402

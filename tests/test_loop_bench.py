@@ -318,18 +318,18 @@ def test_paired_errors_without_fb_fail():
 
 def test_run_usage():
     run = deck.Run("main", "Transient timepoints = 46512\nTransient iterations = 140233\n", 1234.5)
-    assert loop.run_usage(run) == loop.Usage(1234.5, 46512, 140233)
+    assert deck.run_usage(run) == deck.Usage(1234.5, 46512, 140233)
 
 
 def test_run_usage_missing_fails():
     with pytest.raises(deck.SimulationError):
-        loop.run_usage(deck.Run("main", "Total analysis time (seconds) = 3\n", 3.0))
+        deck.run_usage(deck.Run("main", "Total analysis time (seconds) = 3\n", 3.0))
 
 
 def test_usage_of_several_runs_adds_up():
     runs = [deck.Run("trial0", "Transient timepoints = 10\nTransient iterations = 30\n", 5.0),
             deck.Run("trial1", "Transient timepoints = 12\nTransient iterations = 40\n", 6.5)]
-    assert loop.combined_usage(runs) == loop.Usage(11.5, 22, 70)
+    assert deck.combined_usage(runs) == deck.Usage(11.5, 22, 70)
 
 
 def test_pulse_widths_of_a_known_wave():

@@ -374,8 +374,9 @@ exists.
      - moderate
      - A seeded noisy transient of the free ring, with current sources sized from .noise at each
        output node, checks the estimate's per-cycle jitter.
-     - *Planned*, with the ring's noise check: a make target with fixed seeds, within 30% of the
-       budget's per-cycle figure.
+     - *Covered* at tt: make ring-noise (seed 16, 500 cycles, schematic) gives 1.16 ± 0.045 ps a
+       cycle against the budget's 1.09 ps, 6% apart (Noise budget, Direct check of the ring's
+       white noise). Not run at ss or ff.
    * - M12
      - The model's supply jitter does not follow the transistors. Two locked runs of the
        transistor loop at N = 16 from the same snapshot, with a flat supply and with 10 mV peak at

@@ -5,7 +5,8 @@ has no periodic noise analysis and its devices are silent in a transient, so the
 builds a linear budget instead. Each noise source is measured as a density on the schematic at the
 corner, carried to the timing of the output edges by its own transfer through the MDLL, and
 integrated over the band around the 4 GHz carrier of N = 16. The jitter of a noiseless transient
-is never reported as random jitter, and no noisy transient is run, because trnoise cannot be seeded.
+is never reported as random jitter. A seeded noisy transient of the free ring checks the ring's
+part outside CI (see Direct check of the ring's white noise below).
 
 ## Running it
 
@@ -162,7 +163,7 @@ independent of the others and their differential and common parts of each other,
 although the replica bias reaches every stage through vbn at once. The white level is taken from the
 held-node noise below 100 MHz and carried up to the sample rate.
 
-The figures are from `make ring-noise` at commit a82890c, which printed them all and wrote them
+The figures are from a `make ring-noise` run of the script as committed in 31c74bd, which printed them all and wrote them
 to ring_noise.txt in its folder. It took 3490 s of CPU, 31.6 minutes of wall time on two cores with
 the machine at a load of about 10. The two 126 ns transients took 1619 and 1625 s of it and the
 budget's own runs 242 s. An earlier run of the same deck and seed gave the same figures to the last

@@ -37,6 +37,10 @@ loop bench at every corner.
 | 2 | CI's own run at the landing of commit a94c3af | 6454 s (107.6 minutes) | the two-run substitute for N = 12 and 14 at ss and ff, the step in the settling run, one trial run, the kappa bench on its bounding bands at tt, the detector fault on the detector bench, the layout fault at a release only, and the longer independent benches below the loop's priority |
 | 3 | full sign-off run of commit d2502f0 on a clean clone | 5599 s (93.3 minutes), 680 CPU-minutes | the flow routed to M5 with the global route's pin access and without its own reports (flow CPU from 29.8 to 16.4 minutes), the model's ring runs four decks at a time, and the layout fault planted in the run again |
 
+CI's own run at the landing of commit 67e452e, which adds printed figures to the loop bench and
+changes no deck, took 5849 s. It printed no more than its time, so the tables below stay those of
+attempt 3.
+
 The landed run of attempt 2 printed no more than its time, and the run of commit 6f4e336 before it
 (kappa at every corner and the layout fault) was not run to its end, so the tables below are those
 of attempt 3. Its loop chains took 20 to 23 % less CPU than the same chains in the run of commit

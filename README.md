@@ -65,10 +65,11 @@ signoff/pending and printed by CI.
 | trim_unbalanced | injection | ≤ 0  | 2  | tt | schematic | missed, listed in signoff/pending |
 <!-- end of results -->
 
-The table is written by scripts/results.py from the full sign-off run of commit d2502f0 on a
-clean clone, at tt, ss and ff, which ended SIGNOFF OPEN after 93 minutes on 8 cores with every
+The table is written by scripts/results.py from the full sign-off run of commit 5d77939 on a
+clean clone, at tt, ss and ff, which ended SIGNOFF OPEN after 97 minutes on 8 cores with every
 planted fault caught (doc/run_time.md). Every transistor figure is from the schematic, and each
-equals the one of the run of commit 6f4e336 before it, since no circuit changed. lock_time and
+equals the one of the runs of commits 6f4e336 and d2502f0 before it, since no circuit or deck
+changed. lock_time and
 supply_jitter are from the loop model with its parameters from block runs at each corner, and
 random_jitter is an estimate from a linear noise budget of schematic runs (.noise and the ring's
 impulse sensitivity), not from a noisy transient. The loop rows come from whole transistor loops
@@ -142,7 +143,8 @@ transistor loop runs at every ratio at tt and at N = 16 at every corner, and eac
 chains is 33 to 42 CPU-minutes of ngspice runs that cannot overlap. N = 12 and 14 at ss and ff
 take the specification's two-run substitute, the kappa bench runs the bands that bound |κ| at
 tt, and the longer independent benches run below the loop's priority. The last full run, of commit
-d2502f0, took 93 minutes on 8 cores and 680 CPU-minutes, of which the loop benches took 312.
+5d77939, took 97 minutes on 8 cores and 694 CPU-minutes, of which the loop benches took 312, and
+the shortest, of commit d2502f0, 93 minutes.
 doc/run_time.md gives the time of every bench at every corner and of every chain. The whole kappa
 sweep and the whole loop at every ratio stay `make kappa-sweep` and `make loop-whole`, outside CI.
 pytest, scipy and matplotlib are installed with pip by .ci/run and by `make setup`.

@@ -365,8 +365,9 @@ exists.
        share are modules of their own: the kappa bench's runs (benches/kappa_runs.py), the loop
        model's build and runs (benches/loop_model.py) and the figures of a parameter set
        (benches/parameter_figures.py).
-     - The unit tests (make test), which import each helper from its own module, and the
-       benches' own runs.
+     - *Covered*: the unit tests (make test) import each helper from its own module, and every
+       bench ran through the modules in the full sign-off run of commit 5d77939 with every row's
+       figure unchanged.
    * - M11
      - The ring's white timing noise of 1.09 ps a cycle sets 2.3 of the 2.4 ps of random jitter,
        about 11 dB above a ring of FOM −157 dBc/Hz at this power, and the impulse-sensitivity sum

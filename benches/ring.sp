@@ -71,7 +71,7 @@ let swing_fast = 0.44
 let swing_mid = 0.40
 let dv = 0.01
 let clamp = 0.03
-let skip = 3
+let skip = 2
 let cycles = 6
 
 * sweep points: 10 mV either side of each window end, then the fast clamp
@@ -89,6 +89,7 @@ let ffast = vector(8)
 let kslow = vector(8)
 let kfast = vector(8)
 let fguess = 1.8e9
+let fband = fguess
 let failures = 0
 
 * sweep every band over the window
@@ -105,7 +106,7 @@ while b < 8
     let sw = swings[k]
     alterparam swing = $&sw
     reset
-    let tstop = (skip + cycles + 2)/fguess
+    let tstop = (skip + cycles + 1)/fguess
     let r1 = skip
     let r2 = skip + cycles
     let attempt = 0
@@ -132,11 +133,26 @@ while b < 8
     end
     let fpoint[5*b + k] = fnow
     echo "band $&b swing $&sw: $&fnow Hz"
-    if k eq 0
-      if fnow > 0
-        let fguess = fnow
+
+    * guess the next point from this one
+    * The next point is never slower, so a guess 5% above this one still leaves 8.5 of its
+    * cycles, past the last measured edge. Over the 60 mV gap the guess takes twice the slow
+    * end's relative step, less than the ring gains there while Kvco falls by under 1.6 times.
+    if fnow > 0
+      let fguess = 1.05*fnow
+      if k eq 0
+        let fband = fguess
+      end
+      if k eq 1
+        if fpoint[5*b] > 0
+          let fguess = fnow*(fnow/fpoint[5*b])^2
+        end
       end
     end
+    if k eq 4
+      let fguess = fband
+    end
+
     destroy all
     let k = k + 1
   end
@@ -179,6 +195,7 @@ print fmin_ghz fmax_ghz overlap_pct fclamp_max_ghz
 
 * supply steps of +-1% at bands 0, 3, 7 and both window ends
 * Each level is held for 18 cycles, and 6 are averaged once the replica has settled.
+* The run ends 16 cycles after the second step, one cycle past the last measured edge.
 let pushing_pct = 0
 let bands = vector(3)
 let bands[1] = 3
@@ -205,7 +222,7 @@ while j < 3
     alterparam swing = $&sw
     let t_up = 6/f0
     let t_down = t_up + 18/f0
-    let tstop = t_down + 19/f0
+    let tstop = t_down + 16/f0
     alterparam t_up = $&t_up
     alterparam t_down = $&t_down
     reset

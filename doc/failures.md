@@ -515,6 +515,11 @@ recorded, each a full run on a clean clone (doc/run_time.md gives what changed b
   output, and with the short a 2 ps run stopped on the replica's tail, which the ring bench had met
   before. 2.5 ps ran, but only 10 % faster than 2 ps (101 s against 112 s of CPU). The step stays
   at 2 ps, and the run time is cut by running fewer and shorter whole-core runs instead.
+- **A 4 ps maximum step stopped the ring's runs at tt.** The ring deck of commit c8930a7, run
+  with a 4 ps maximum step, stopped with "timestep too small" on vctrl after 2.31 ns in band 0
+  at vctrl = vdd − 0.35 V and after 0.13 ns in band 7 at the fast clamp, and with 6 ps after
+  0.27 and 0.04 ns. At 2 ps both ran. The ring bench keeps its 2 ps step, and its time is cut by
+  shorter runs instead.
 - **Benches run at a lower priority hit their time limits.** With the kappa, injection and model
   benches and the loop's own substitute and block runs at niceness 10, the whole-loop runs kept
   their cores, but the model bench at every corner and the injection bench ran past their 40 and

@@ -34,7 +34,10 @@ Xsel tc vss vdd vdd sel sel_b det_win vdd vss select_logic
 * Step the clock up in 1.5 GHz steps and stop at the first miscount. With KLU and a
 * 2 ps maximum step the sweep takes half the CPU of a 1 ps step, and the delays move
 * by under 0.2 ps.
+* Two counts a point are checked: the first after the enable and one whole count, which
+* visits every state again. Later counts repeat the second exactly in a noiseless run.
 set fsteps = ( 4e9 5.5e9 7e9 8.5e9 )
+let counts = 2
 foreach n 16 12
   if $n = 16
     alterparam n16=1
@@ -47,14 +50,14 @@ foreach n 16 12
     if $alive = 1
       alterparam fclk=$f
       reset
-      let tstop = (4.5 + 4*$n + 1)/$f
+      let tstop = (4.5 + counts*$n + 1)/$f
       tran 1p $&tstop 0 2p uic
       let vh = mean(v(vdd))/2
       let ten = 3.5/$f + 25e-12
       let period = 1/$f
       let good = 1
       let p = 1
-      while p <= 4
+      while p <= counts
         let k = p*$n
         let tck = -1
         let tfb = -1

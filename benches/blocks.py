@@ -93,30 +93,59 @@ def code_levels(band, vdd):
 
 
 
+def guessed_stops(points):
+    """For each (band, volts below vdd), whether its run may stop by the point before it.
+
+    A point that is at least as fast as the one before it, a higher band at the same end or the same
+    band nearer the fast end, reaches its last measured edge no later than that point did.
+    """
+    found = []
+    for index, (band, below) in enumerate(points):
+        if index == 0:
+            found.append(False)
+            continue
+        before_band, before_below = points[index - 1]
+        found.append((below == before_below and band > before_band) or (band == before_band and below > before_below))
+    return found
+
+
 def ring_points(corner, points, name):
     """Ring frequency (Hz) at each (band, volts below vdd) with vctrl held by the filter's capacitor."""
     lines = [f".include \"{ROOT / 'circuits' / 'mdll_core.sp'}\"", "Vsupply vdd 0 {vdd}",
              "Vvctrl vctrl_src 0 {vdd-0.38}", "Rvctrl vctrl_src vctrl 1meg", "Cvctrl vctrl vdd {2p*cap_scale}"]
-    lines += RING + [".ic v(s1p)={vdd} v(s1n)={vdd-0.38}", ".options method=trap klu", ".control", "set num_threads=1"]
+    lines += RING + [".ic v(s1p)={vdd} v(s1n)={vdd-0.38}", ".options method=trap klu", ".control", "set num_threads=1",
+                     "let next_stop = 0"]
     half = f"{corner.vdd / 2:.4f}"
-    for index, (band, below) in enumerate(points):
+    cycles = RING_LAST_RISE - RING_FIRST_RISE
+    for index, ((band, below), guessed) in enumerate(zip(points, guessed_stops(points))):
         levels = code_levels(band, corner.vdd)
         lines += [f"alter vband{bit} dc={levels[bit]}" for bit in range(3)]
-        lines += [f"alter vvctrl dc={corner.vdd - below:.5f}",
-                  f"tran 1p {RING_STOP_NS[below]}n 0 2p",
-                  f"meas tran first when v(clk)={half} rise={RING_FIRST_RISE}",
+        lines.append(f"alter vvctrl dc={corner.vdd - below:.5f}")
+
+        # stop one period of the point before after its last edge, and never past the fixed stop
+        if guessed:
+            lines += [f"if next_stop > {RING_STOP_NS[below]}e-9", f"let next_stop = {RING_STOP_NS[below]}e-9", "end",
+                      "tran 1p $&next_stop 0 2p"]
+        else:
+            lines.append(f"tran 1p {RING_STOP_NS[below]}n 0 2p")
+        lines += [f"meas tran first when v(clk)={half} rise={RING_FIRST_RISE}",
                   f"meas tran last when v(clk)={half} rise={RING_LAST_RISE}",
-                  f"let ring_point_{index} = {RING_LAST_RISE - RING_FIRST_RISE}/(last-first)",
-                  f"print ring_point_{index}", "destroy all"]
+                  f"let ring_point_{index} = {cycles}/(last-first)",
+                  f"print ring_point_{index}", f"let next_stop = last + (last-first)/{cycles}", "destroy all"]
     lines += [".endc"]
     run = simulate(corner, name, "\n".join(lines))
     return {point: printed(run.log, f"ring_point_{index}", name) for index, point in enumerate(points)}, run.cpu_s
 
 
+def ring_decks():
+    """Every band at both window ends, split into RING_DECKS decks that each climb one end's bands."""
+    points = [(band, below) for band in BANDS for below in WINDOW_BELOW_VDD]
+    return [points[start::RING_DECKS] for start in range(RING_DECKS)]
+
+
 def ring_frequencies(corner, cost):
     """Frequency of every band at both window ends, in RING_DECKS decks run side by side."""
-    points = [(band, below) for band in BANDS for below in WINDOW_BELOW_VDD]
-    parts = [points[start::RING_DECKS] for start in range(RING_DECKS)]
+    parts = ring_decks()
     with concurrent.futures.ThreadPoolExecutor(RING_DECKS) as pool:
         results = list(pool.map(lambda part: ring_points(corner, part[1], f"ring_{part[0]}"), enumerate(parts)))
     found = {}

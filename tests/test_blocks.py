@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import blocks  # noqa: E402
+from benches.deck import Corner, Run  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import Waveform  # noqa: E402
 
@@ -89,3 +90,45 @@ def test_idle_dip_area_and_depth():
     assert blocks.idle_dip(bump, edge, period) == (0.0, 0.0)
     with pytest.raises(MeasurementError):
         blocks.idle_dip(Waveform(Path("short"), time[:50], {"xcore.vctrl": vctrl[:50]}), edge, period)
+
+
+def test_guessed_stops_follow_only_a_slower_point():
+    climbing = [(0, FAST), (2, FAST), (4, FAST), (6, FAST)]
+    assert blocks.guessed_stops(climbing) == [False, True, True, True]
+    assert blocks.guessed_stops(climbing[::-1]) == [False, False, False, False]
+    assert blocks.guessed_stops([(3, SLOW), (3, FAST)]) == [False, True]
+    assert blocks.guessed_stops([(3, FAST), (3, SLOW)]) == [False, False]
+    assert blocks.guessed_stops([(2, SLOW), (3, FAST)]) == [False, False]
+    assert blocks.guessed_stops([]) == []
+
+
+def test_every_ring_deck_climbs_one_end():
+    decks = blocks.ring_decks()
+    assert sorted(point for deck in decks for point in deck) == sorted(
+        (band, below) for band in blocks.BANDS for below in (FAST, SLOW))
+    for deck in decks:
+        assert blocks.guessed_stops(deck) == [False] + [True] * (len(deck) - 1)
+
+
+def test_ring_deck_stops_by_the_point_before(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_simulate(corner, name, body):
+        decks.append(body)
+        log = "\n".join(f"ring_point_{index} = {4e9 + index * 1e8}" for index in range(3))
+        return Run(name, log, 1.5)
+
+    monkeypatch.setattr(blocks, "simulate", fake_simulate)
+    corner = Corner("tt", 0.7, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    found, cpu = blocks.ring_points(corner, [(0, SLOW), (1, SLOW), (0, FAST)], "ring_test")
+    assert found == {(0, SLOW): 4e9, (1, SLOW): 4.1e9, (0, FAST): 4.2e9} and cpu == 1.5
+    runs = [line for line in decks[0].splitlines() if line.startswith("tran ")]
+    fixed = f"tran 1p {blocks.RING_STOP_NS[SLOW]}n 0 2p"
+    assert runs == [fixed, "tran 1p $&next_stop 0 2p", f"tran 1p {blocks.RING_STOP_NS[FAST]}n 0 2p"]
+
+    # the guessed stop never runs past the fixed one
+    lines = decks[0].splitlines()
+    guessed = lines.index("tran 1p $&next_stop 0 2p")
+    assert lines[guessed - 3:guessed] == [f"if next_stop > {blocks.RING_STOP_NS[SLOW]}e-9",
+                                          f"let next_stop = {blocks.RING_STOP_NS[SLOW]}e-9", "end"]
+    assert lines.count(f"let next_stop = last + (last-first)/{blocks.RING_LAST_RISE - blocks.RING_FIRST_RISE}") == 3

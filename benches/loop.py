@@ -742,23 +742,38 @@ def power_mw(data, vdd, start_s, stop_s):
     return -current * vdd * 1e3
 
 
-def ring_frequencies(corner, points, name="preset"):
-    """Ring frequency (Hz) at each (band, vctrl below vdd), loaded as in the core, from short runs."""
+PRESET_STOP_NS = 4.5
+PRESET_FIRST_RISE, PRESET_LAST_RISE = 3, 9
+
+
+def ring_frequencies(corner, points, name="preset", climbing=False):
+    """Ring frequency (Hz) at each (band, vctrl below vdd), loaded as in the core, from short runs.
+
+    climbing: a point at least as fast as the one before it stops one of that point's periods after
+    the earlier point's last measured edge, as the model's ring runs do.
+    """
     lines = [f".include \"{ROOT / 'circuits' / 'mdll_core.sp'}\"", "Vsupply vdd 0 {vdd}",
              "Vvctrl vctrl_src 0 {vdd-0.38}", "Rvctrl vctrl_src vctrl 1meg", "Cvctrl vctrl vdd {2p*cap_scale}",
              *RING,
-             ".ic v(s1p)={vdd} v(s1n)={vdd-0.38}", ".options method=trap klu", ".control", "set num_threads=1"]
+             ".ic v(s1p)={vdd} v(s1n)={vdd-0.38}", ".options method=trap klu", ".control", "set num_threads=1",
+             "let next_stop = 0"]
     half = f"{corner.vdd / 2:.4f}"
+    cycles = PRESET_LAST_RISE - PRESET_FIRST_RISE
+    guessed = blocks.guessed_stops(points) if climbing else [False] * len(points)
 
     # A 2 ps step halves these runs' CPU and moves the frequencies by about 0.03 %.
     for index, (band, below) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * corner.vdd}", f"alter vband1 dc={(band >> 1 & 1) * corner.vdd}",
-                  f"alter vband2 dc={(band >> 2 & 1) * corner.vdd}", f"alter vvctrl dc={corner.vdd - below:.5f}",
-                  f"tran 1p 4.5n 0 {MAX_STEP_PS}p",
-                  f"meas tran first when v(clk)={half} rise=3",
-                  f"meas tran last when v(clk)={half} rise=9",
-                  f"let ring_point_{index} = 6/(last-first)",
-                  f"print ring_point_{index}", "destroy all"]
+                  f"alter vband2 dc={(band >> 2 & 1) * corner.vdd}", f"alter vvctrl dc={corner.vdd - below:.5f}"]
+        if guessed[index]:
+            lines += [f"if next_stop > {PRESET_STOP_NS}e-9", f"let next_stop = {PRESET_STOP_NS}e-9", "end",
+                      f"tran 1p $&next_stop 0 {MAX_STEP_PS}p"]
+        else:
+            lines.append(f"tran 1p {PRESET_STOP_NS}n 0 {MAX_STEP_PS}p")
+        lines += [f"meas tran first when v(clk)={half} rise={PRESET_FIRST_RISE}",
+                  f"meas tran last when v(clk)={half} rise={PRESET_LAST_RISE}",
+                  f"let ring_point_{index} = {cycles}/(last-first)",
+                  f"print ring_point_{index}", f"let next_stop = last + (last-first)/{cycles}", "destroy all"]
     lines += [".endc"]
     log = simulate(corner, name, "\n".join(lines)).log
     found = {}
@@ -772,12 +787,14 @@ def ring_frequencies(corner, points, name="preset"):
 
 def preset(corner):
     """Band and vctrl for each N, from the ring's own frequency at both window ends."""
-    def band_ends(band):
-        return ring_frequencies(corner, [(band, below) for below in WINDOW_BELOW_VDD], name=f"preset_band{band}")
+    # run each window end as one deck that climbs the bands, so every run after the first stops early
+    def window_end(below):
+        return ring_frequencies(corner, [(band, below) for band in range(8)], name=f"preset_end{below * 1e3:.0f}",
+                                climbing=True)
 
     found = {}
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        for ends in pool.map(band_ends, range(8)):
+    with concurrent.futures.ThreadPoolExecutor(len(WINDOW_BELOW_VDD)) as pool:
+        for ends in pool.map(window_end, WINDOW_BELOW_VDD):
             found |= ends
     settings = {}
     for ratio in RATIOS:

@@ -485,3 +485,40 @@ def test_failed_simulation_raises(tmp_path):
     with pytest.raises(deck.SimulationError):
         deck.simulate(corner, "broken", "Vx a 0 1\nRx a 0 1k\n.tran 1p 10p")
 
+
+
+# preset ring runs
+
+def test_preset_climbs_each_window_end(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_simulate(corner, name, body):
+        decks[name] = body
+        fast = "dc=0.26000" in body
+        log = "\n".join(f"ring_point_{band} = {(3.2e9 if fast else 2.6e9) + band * 0.2e9}" for band in range(8))
+        return deck.Run(name, log, 2.0)
+
+    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    corner = deck.Corner("tt", 0.7, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    settings, found = loop.preset(corner)
+    assert sorted(decks) == ["preset_end360", "preset_end440"]
+    assert found[0, 0.44] == 3.2e9 and found[7, 0.36] == pytest.approx(4.0e9)
+    assert [settings[ratio].band for ratio in (12, 14, 16)] == [1, 3, 6]
+
+    # only the first run of a deck takes the fixed stop, and a guessed stop never runs past it
+    for body in decks.values():
+        runs = [line for line in body.splitlines() if line.startswith("tran ")]
+        assert runs == ["tran 1p 4.5n 0 2.0p"] + ["tran 1p $&next_stop 0 2.0p"] * 7
+        assert body.count("if next_stop > 4.5e-9\nlet next_stop = 4.5e-9\nend\ntran") == 7
+
+
+def test_ring_frequencies_keep_the_fixed_stop_unless_climbing(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(loop, "simulate", lambda corner, name, body: bodies.append(body) or deck.Run(
+        name, "ring_point_0 = 4e9\nring_point_1 = 4.1e9\n", 1.0))
+    corner = deck.Corner("tt", 0.7, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    assert loop.ring_frequencies(corner, [(3, 0.36), (3, 0.44)]) == {(3, 0.36): 4e9, (3, 0.44): 4.1e9}
+    assert [line for line in bodies[0].splitlines() if line.startswith("tran ")] == ["tran 1p 4.5n 0 2.0p"] * 2
+    with pytest.raises(loop.SimulationError, match="no frequency for band 4"):
+        monkeypatch.setattr(loop, "simulate", lambda corner, name, body: deck.Run(name, "ring_point_0 = 4e9\n", 1.0))
+        loop.ring_frequencies(corner, [(3, 0.36), (4, 0.36)], climbing=True)

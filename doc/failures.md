@@ -520,6 +520,14 @@ recorded, each a full run on a clean clone (doc/run_time.md gives what changed b
   at vctrl = vdd − 0.35 V and after 0.13 ns in band 7 at the fast clamp, and with 6 ps after
   0.27 and 0.04 ns. At 2 ps both ran. The ring bench keeps its 2 ps step, and its time is cut by
   shorter runs instead.
+- **A 3 ps maximum step moved the ripple bench's figures.** Run by `signoff sim` at tt, the ripple
+  deck at 3 ps in place of 2 ps took 15051 time points in place of 22572 in band 7, a third fewer,
+  but fmid_b7_ghz moved from 4.76884 to 4.76577 (−0.064 %), pushing_ripple_b7_pct from 0.02456
+  to 0.02413 (−1.7 %) and pushing_ripple_b0_pct from 0.00367 to 0.00427 (+16 %). Band 0's crest
+  and trough differ by only about 0.65 ps over its window, so its figure moves with the step. The
+  step stays at 2 ps. The run itself is set by the ripple's crest and trough windows, which open
+  3/16 and 11/16 of a ripple period after it starts, and only the 1 ns after the trough window,
+  about 1 % of the run, could go.
 - **Benches run at a lower priority hit their time limits.** With the kappa, injection and model
   benches and the loop's own substitute and block runs at niceness 10, the whole-loop runs kept
   their cores, but the model bench at every corner and the injection bench ran past their 40 and

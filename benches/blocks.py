@@ -122,7 +122,8 @@ def ring_points(corner, points, name):
         lines += [f"alter vband{bit} dc={levels[bit]}" for bit in range(3)]
         lines.append(f"alter vvctrl dc={corner.vdd - below:.5f}")
 
-        # stop one period of the point before after its last edge, and never past the fixed stop
+        # Stop a guessed run one period after the previous point's last edge, never past the fixed
+        # stop. The steps before the stop do not depend on it, so the frequencies are unchanged.
         if guessed:
             lines += [f"if next_stop > {RING_STOP_NS[below]}e-9", f"let next_stop = {RING_STOP_NS[below]}e-9", "end",
                       "tran 1p $&next_stop 0 2p"]

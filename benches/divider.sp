@@ -35,7 +35,7 @@ Xsel tc vss vdd vdd sel sel_b det_win vdd vss select_logic
 * 2 ps maximum step the sweep takes half the CPU of a 1 ps step, and the delays move
 * by under 0.2 ps.
 * Two counts a point are checked: the first after the enable and one whole count, which
-* visits every state again. Later counts repeat the second exactly in a noiseless run.
+* visits every state again. Later counts repeat the second to within 0.001 ps.
 set fsteps = ( 4e9 5.5e9 7e9 8.5e9 )
 let counts = 2
 foreach n 16 12

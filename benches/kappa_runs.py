@@ -46,7 +46,11 @@ SETTLE_CYCLES = 4
 EDGE_PS = 15.0
 MAX_STEP_PS = 2.0
 LEAST_SPREAD_PS = 30.0
-STOP_AFTER_NS = 0.15
+
+# The measured run stops this long after the closing edge reaches the PFD. Nothing after that edge and
+# its fb edge is read (the reference pair the model times crosses before ref_pfd), and at tt the fb edge
+# came within 10 ps of it, so 50 ps leave room for the fb crossing and the samples past it.
+STOP_AFTER_NS = 0.05
 
 
 @dataclass(frozen=True)
@@ -249,6 +253,11 @@ def placed_edges(found):
     return np.array(at_pfd) - found.path_ns
 
 
+def measured_stop_ns(found, edges):
+    """Stop time of the measured run (ns), just past the closing edge at the PFD."""
+    return float(edges[-1] + found.path_ns + STOP_AFTER_NS)
+
+
 @dataclass(frozen=True)
 class Realignment:
     kappa: object
@@ -269,7 +278,7 @@ def realign(corner, band, end, start, found):
     cycle = RATIO * found.period_ns
     edges = placed_edges(found)
     pulses = [(PATH_PULSE_NS[0], PATH_PULSE_NS[1] - PATH_PULSE_NS[0])] + [(edge, cycle / 2) for edge in edges]
-    stop = edges[-1] + found.path_ns + STOP_AFTER_NS
+    stop = measured_stop_ns(found, edges)
     run = simulate(corner, name, core_deck(corner, band, hold, start, pulses, stop, wave_path, True))
     wave = read_wave(wave_path)
 

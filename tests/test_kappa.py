@@ -182,6 +182,41 @@ def test_window_before_the_preset_lets_go_fails():
         kappa_runs.placed_edges(kappa_runs.Probe(first_fb_ns=1.2, period_ns=0.25, path_ns=0.08, run=None))
 
 
+def test_measured_run_stops_just_past_the_closing_edge():
+    found = kappa_runs.Probe(first_fb_ns=2.7, period_ns=0.25, path_ns=0.08, run=None)
+    edges = kappa_runs.placed_edges(found)
+
+    # closing edge at the PFD: 2.7 ns, then five cycles of N periods less the guessed 8 ps
+    closing = 2.7 + 5 * (RATIO * 0.25 - 0.008)
+    assert edges[-1] + 0.08 == pytest.approx(closing, abs=1e-9)
+    assert kappa_runs.measured_stop_ns(found, edges) == pytest.approx(closing + 0.05, abs=1e-9)
+
+
+def test_measured_run_without_its_last_fb_edge_fails(tmp_path, monkeypatch):
+    found = kappa_runs.Probe(first_fb_ns=2.7, period_ns=0.25, path_ns=0.08, run=None)
+    at_pfd = kappa_runs.placed_edges(found) + found.path_ns
+    stop = kappa_runs.measured_stop_ns(found, at_pfd - found.path_ns)
+    time = np.arange(0.0, stop, 1e-3) * 1e-9
+
+    def pulses(edges_ns):
+        return np.where(np.any([(time >= edge * 1e-9) & (time < (edge + 0.02) * 1e-9) for edge in edges_ns], axis=0),
+                        0.7, 0.0)
+
+    # fb stops one edge short, as if the run ended before it
+    signals = {"xcore.ref_pfd": pulses(at_pfd), "xcore.fb": pulses(at_pfd[:-1]), "ref_in": pulses(at_pfd - 0.05)}
+
+    def simulate(corner, name, body):
+        columns = [np.column_stack([time, signals.get(node, np.zeros_like(time))]) for node in kappa_runs.SAVED]
+        np.savetxt(tmp_path / f"{name}.txt", np.hstack(columns))
+        return kappa_runs.Run("", 0.0, 0)
+
+    monkeypatch.setattr(kappa_runs, "simulate", simulate)
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 0.7, "name": "tt", "header": tmp_path / "h",
+                                 "netlist": tmp_path / "n"})()
+    with pytest.raises(kappa_runs.SimulationError, match="6 reference and 5 fb edges"):
+        kappa_runs.realign(corner, 0, "fast", {"pump_out": 0.3, "vbn": 0.4}, found)
+
+
 def test_wave_reader_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(MeasurementError):
         kappa_runs.read_wave(tmp_path / "absent.txt")

@@ -48,8 +48,8 @@ MAX_STEP_PS = 2.0
 LEAST_SPREAD_PS = 30.0
 
 # The measured run stops this long after the closing edge reaches the PFD. Nothing after that edge and
-# its fb edge is read (the reference pair the model times crosses before ref_pfd), and at tt the fb edge
-# came within 10 ps of it, so 50 ps leave room for the fb crossing and the samples past it.
+# its fb edge is read (the reference pair the model times crosses before ref_pfd), and at tt and ff
+# the fb edge came within 16 ps of it, so 50 ps leave room for the fb crossing and the samples past it.
 STOP_AFTER_NS = 0.05
 
 

@@ -234,12 +234,14 @@ def pump_runs(corner, cost):
 @dataclass(frozen=True)
 class Levels:
     mid_v: float
+    hold_slow_v: float
+    hold_fast_v: float
     clamp_fast_v: float
     clamp_slow_v: float
 
 
 def hold_levels(corner, cost):
-    """The pump's mid-window hold level and both clamps, from operating points of the pump and filter.
+    """The pump's three hold levels and both clamps, from operating points of the pump and filter.
 
     A clamp is where vctrl stops with up (at the top trim code) or dn held on and the hold open.
     """
@@ -252,16 +254,20 @@ def hold_levels(corner, cost):
               "Xfilter pump_out vctrl vdd 0 loop_filter",
               ".control", "set num_threads=1",
               "op", "let level_mid = v(vctrl)", "print level_mid",
-              "alter vhold0 dc=0", f"alter vup dc={corner.vdd:.4f}", "alter vup_b dc=0",
+              "alter vhold0 dc=0", f"alter vhold1 dc={corner.vdd:.4f}",
+              "op", "let level_hold_slow = v(vctrl)", "print level_hold_slow",
+              f"alter vhold0 dc={corner.vdd:.4f}",
+              "op", "let level_hold_fast = v(vctrl)", "print level_hold_fast",
+              "alter vhold0 dc=0", "alter vhold1 dc=0", f"alter vup dc={corner.vdd:.4f}", "alter vup_b dc=0",
               "op", "let level_fast = v(vctrl)", "print level_fast",
               "alter vup dc=0", f"alter vup_b dc={corner.vdd:.4f}", f"alter vdn dc={corner.vdd:.4f}", "alter vdn_b dc=0",
               "op", "let level_slow = v(vctrl)", "print level_slow", ".endc"]
     run = simulate(corner, name, "\n".join(lines))
     cost.add("levels", run.cpu_s)
-    levels = Levels(*(printed(run.log, f"level_{which}", name) for which in ("mid", "fast", "slow")))
-    if not levels.clamp_fast_v < levels.mid_v < levels.clamp_slow_v:
+    levels = Levels(*(printed(run.log, f"level_{which}", name) for which in ("mid", "hold_slow", "hold_fast", "fast", "slow")))
+    if not levels.clamp_fast_v <= levels.hold_fast_v < levels.mid_v < levels.hold_slow_v <= levels.clamp_slow_v:
         raise MeasurementError(f"{name}: clamps {levels.clamp_fast_v:.4f} and {levels.clamp_slow_v:.4f} V do not enclose "
-                               f"the mid level {levels.mid_v:.4f} V")
+                               f"the hold levels {levels.hold_fast_v:.4f}, {levels.mid_v:.4f} and {levels.hold_slow_v:.4f} V")
     return levels
 
 
@@ -500,7 +506,8 @@ def measure(corner, frequencies=None):
 
     values = {"corner": corner.name, "vdd_v": corner.vdd, "fref_hz": FREF,
               "vctrl_fast_v": corner.vdd - ENDS["fast"], "vctrl_slow_v": corner.vdd - ENDS["slow"],
-              "vctrl_mid_v": levels.mid_v, "clamp_fast_v": levels.clamp_fast_v, "clamp_slow_v": levels.clamp_slow_v}
+              "vctrl_mid_v": levels.mid_v, "hold_fast_v": levels.hold_fast_v, "hold_slow_v": levels.hold_slow_v,
+              "clamp_fast_v": levels.clamp_fast_v, "clamp_slow_v": levels.clamp_slow_v}
     for k in BANDS:
         values[f"ring_b{k}_fast_hz"] = frequencies[k, ENDS["fast"]]
         values[f"ring_b{k}_slow_hz"] = frequencies[k, ENDS["slow"]]

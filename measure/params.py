@@ -6,7 +6,8 @@ from .errors import MeasurementError
 
 TEXT_KEYS = ("corner",)
 NUMBER_KEYS = (
-    ("vdd_v", "fref_hz", "vctrl_fast_v", "vctrl_slow_v", "vctrl_mid_v", "clamp_fast_v", "clamp_slow_v")
+    ("vdd_v", "fref_hz", "vctrl_fast_v", "vctrl_slow_v", "vctrl_mid_v", "hold_fast_v", "hold_slow_v", "clamp_fast_v",
+     "clamp_slow_v")
     + tuple(f"ring_b{band}_{end}_hz" for band in range(8) for end in ("fast", "slow"))
     + ("pushing_pct_per_pct", "buffer_ps_per_mv", "icp_dn_a", "trim_ratio_base")
     + tuple(f"trim_ratio_bit{bit}" for bit in range(7))
@@ -48,6 +49,8 @@ def checked(values):
         result[key] = number
     if not result["clamp_fast_v"] < result["vctrl_fast_v"] < result["vctrl_slow_v"] < result["clamp_slow_v"]:
         raise ParamsError("the window ends and clamps are not in the order clamp, fast, slow, clamp")
+    if not result["clamp_fast_v"] <= result["hold_fast_v"] < result["vctrl_mid_v"] < result["hold_slow_v"] <= result["clamp_slow_v"]:
+        raise ParamsError("the hold levels and clamps are not in the order clamp, fast, mid, slow, clamp")
     return result
 
 

@@ -6,7 +6,7 @@ package mdll_params;
   // Parameter file
   string corner;
   real   vdd_v, fref_hz;
-  real   vctrl_fast_v, vctrl_slow_v, vctrl_mid_v, clamp_fast_v, clamp_slow_v;
+  real   vctrl_fast_v, vctrl_slow_v, vctrl_mid_v, hold_fast_v, hold_slow_v, clamp_fast_v, clamp_slow_v;
   real   ring_fast_hz[8], ring_slow_hz[8];
   real   pushing_pct_per_pct, buffer_ps_per_mv;
   real   icp_dn_a, trim_ratio_base, trim_ratio_bit[7];
@@ -100,7 +100,7 @@ package mdll_params;
     int         errors;
 
     expected = '{"corner", "vdd_v", "fref_hz", "vctrl_fast_v", "vctrl_slow_v", "vctrl_mid_v",
-                 "clamp_fast_v", "clamp_slow_v", "pushing_pct_per_pct", "buffer_ps_per_mv",
+                 "hold_fast_v", "hold_slow_v", "clamp_fast_v", "clamp_slow_v", "pushing_pct_per_pct", "buffer_ps_per_mv",
                  "icp_dn_a", "trim_ratio_base", "pfd_reset_s", "c1_f", "r_ohm", "c2_f", "kappa",
                  "path_offset_s", "detector_offset_s", "dip_v", "dip_s"};
     for (int k = 0; k < 8; k++) begin
@@ -180,6 +180,8 @@ package mdll_params;
       "vctrl_fast_v":        vctrl_fast_v = value;
       "vctrl_slow_v":        vctrl_slow_v = value;
       "vctrl_mid_v":         vctrl_mid_v = value;
+      "hold_fast_v":         hold_fast_v = value;
+      "hold_slow_v":         hold_slow_v = value;
       "clamp_fast_v":        clamp_fast_v = value;
       "clamp_slow_v":        clamp_slow_v = value;
       "pushing_pct_per_pct": pushing_pct_per_pct = value;
@@ -214,6 +216,9 @@ package mdll_params;
     if (!(clamp_fast_v <= vctrl_fast_v && vctrl_fast_v < vctrl_mid_v && vctrl_mid_v < vctrl_slow_v &&
           vctrl_slow_v <= clamp_slow_v))
       $fatal(1, "params: %s: control levels out of order (clamp_fast <= fast < mid < slow <= clamp_slow)", path);
+    if (!(clamp_fast_v <= hold_fast_v && hold_fast_v < vctrl_mid_v && vctrl_mid_v < hold_slow_v &&
+          hold_slow_v <= clamp_slow_v))
+      $fatal(1, "params: %s: hold levels out of order (clamp_fast <= hold_fast < mid < hold_slow <= clamp_slow)", path);
     for (int k = 0; k < 8; k++)
       if (ring_fast_hz[k] <= 0.0 || ring_slow_hz[k] <= 0.0)
         $fatal(1, "params: %s: ring band %0d has a frequency that is not positive", path, k);

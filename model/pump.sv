@@ -31,8 +31,8 @@ module mdll_pump (
   always @(hold, loaded) begin
     hold_on = hold != 2'b00;
     case (hold)
-      2'b10:   hold_v = vctrl_slow_v;
-      2'b11:   hold_v = vctrl_fast_v;
+      2'b10:   hold_v = hold_slow_v;
+      2'b11:   hold_v = hold_fast_v;
       default: hold_v = vctrl_mid_v;
     endcase
   end

@@ -14,7 +14,8 @@ from measure.params import KEYS, ParamsError, format_params, header_lines, parse
 def complete():
     values = {key: 1.0 for key in KEYS}
     values |= {"corner": "tt", "vdd_v": 0.7, "fref_hz": 250e6, "vctrl_fast_v": 0.26, "vctrl_slow_v": 0.34,
-               "vctrl_mid_v": 0.30, "clamp_fast_v": 0.232, "clamp_slow_v": 0.371, "kappa": -0.15, "path_offset_s": -4.5e-12}
+               "vctrl_mid_v": 0.30, "hold_fast_v": 0.262, "hold_slow_v": 0.338, "clamp_fast_v": 0.232, "clamp_slow_v": 0.371,
+               "kappa": -0.15, "path_offset_s": -4.5e-12}
     return values
 
 
@@ -47,6 +48,7 @@ def test_missing_key_fails():
     (lambda text: text + "gain 3\n", "unknown keys gain"),
     (lambda text: text.replace("icp_dn_a 1", "icp_dn_a -1"), "icp_dn_a must be positive"),
     (lambda text: text.replace("vctrl_fast_v 0.26", "vctrl_fast_v 0.36"), "order"),
+    (lambda text: text.replace("hold_slow_v 0.338", "hold_slow_v 0.39"), "hold levels"),
 ])
 def test_garbled_file_fails(change, message):
     with pytest.raises(ParamsError, match=message):

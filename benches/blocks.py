@@ -15,23 +15,22 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from benches import kappa_runs  # noqa: E402
-from benches.deck import (FREF, RING, WINDOW_BELOW_VDD, SimulationError, driver, filter_elements,  # noqa: E402
-                          header_parameters, ring_average, simulate)
+from benches.deck import (FREF, RING, SimulationError, driver, filter_elements,  # noqa: E402
+                          header_parameters, ring_average, simulate, window_below_vdd)
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 BANDS = range(8)
 TRIM_BITS = range(7)
-ENDS = {"fast": WINDOW_BELOW_VDD[0], "slow": WINDOW_BELOW_VDD[1]}
 MODEL_RATIO = 16
 PARALLEL_RUNS = 2
 
 # The ring runs come first and hold up the kappa runs, so they take four cores.
 RING_DECKS = 4
 
-# Each run stops soon after its last measured edge, at the slowest corner's rate at that end.
-RING_STOP_NS = {WINDOW_BELOW_VDD[0]: 2.4, WINDOW_BELOW_VDD[1]: 2.8}
+# Each run stops soon after its last measured edge, at the rate of the slowest crossing at that end.
+RING_STOP_NS = {"fast": 2.4, "slow": 3.2}
 RING_FIRST_RISE, RING_LAST_RISE = 2, 6
 
 PUMP_WINDOW_NS = (0.8, 1.1)
@@ -58,7 +57,7 @@ DIP_LINE_NS = 0.5
 DIP_GRID_PS = 5.0
 
 # hold1, hold0 and the volts below vdd at mid-window, beside the kappa bench's window ends
-KAPPA_MID = (0, 1, 0.40)
+KAPPA_MID = (0, 1, 0.40 / 0.7)
 KAPPA_SPAN_PS = 20.0
 
 # Path offset needs the pairs at the mux as well, so the open-loop runs save them too.
@@ -117,6 +116,7 @@ def ring_points(corner, points, name):
                      "let next_stop = 0"]
     half = f"{corner.vdd / 2:.4f}"
     cycles = RING_LAST_RISE - RING_FIRST_RISE
+    stops = dict(zip(window_below_vdd(corner.vdd), (RING_STOP_NS["fast"], RING_STOP_NS["slow"])))
     for index, ((band, below), guessed) in enumerate(zip(points, guessed_stops(points))):
         levels = code_levels(band, corner.vdd)
         lines += [f"alter vband{bit} dc={levels[bit]}" for bit in range(3)]
@@ -125,10 +125,10 @@ def ring_points(corner, points, name):
         # Stop a guessed run one period after the previous point's last edge, never past the fixed
         # stop. The steps before the stop do not depend on it, so the frequencies are unchanged.
         if guessed:
-            lines += [f"if next_stop > {RING_STOP_NS[below]}e-9", f"let next_stop = {RING_STOP_NS[below]}e-9", "end",
+            lines += [f"if next_stop > {stops[below]}e-9", f"let next_stop = {stops[below]}e-9", "end",
                       "tran 1p $&next_stop 0 2p"]
         else:
-            lines.append(f"tran 1p {RING_STOP_NS[below]}n 0 2p")
+            lines.append(f"tran 1p {stops[below]}n 0 2p")
         lines += [f"meas tran first when v(clk)={half} rise={RING_FIRST_RISE}",
                   f"meas tran last when v(clk)={half} rise={RING_LAST_RISE}",
                   f"let ring_point_{index} = {cycles}/(last-first)",
@@ -138,15 +138,15 @@ def ring_points(corner, points, name):
     return {point: printed(run.log, f"ring_point_{index}", name) for index, point in enumerate(points)}, run.cpu_s
 
 
-def ring_decks():
+def ring_decks(vdd):
     """Every band at both window ends, split into RING_DECKS decks that each climb one end's bands."""
-    points = [(band, below) for band in BANDS for below in WINDOW_BELOW_VDD]
+    points = [(band, below) for band in BANDS for below in window_below_vdd(vdd)]
     return [points[start::RING_DECKS] for start in range(RING_DECKS)]
 
 
 def ring_frequencies(corner, cost):
     """Frequency of every band at both window ends, in RING_DECKS decks run side by side."""
-    parts = ring_decks()
+    parts = ring_decks(corner.vdd)
     with concurrent.futures.ThreadPoolExecutor(RING_DECKS) as pool:
         results = list(pool.map(lambda part: ring_points(corner, part[1], f"ring_{part[0]}"), enumerate(parts)))
     found = {}
@@ -161,14 +161,15 @@ def operating_point(frequencies, ratio, vdd):
     target = ratio * FREF
     fits = []
     for band in BANDS:
-        fast, slow = frequencies[band, ENDS["fast"]], frequencies[band, ENDS["slow"]]
+        fast, slow = (frequencies[band, below] for below in window_below_vdd(vdd))
         if slow <= target <= fast:
             share = math.log(target / slow) / math.log(fast / slow)
             fits.append((abs(share - 0.5), band, share))
     if not fits:
         raise MeasurementError(f"no band reaches {target / 1e9:.2f} GHz within the window")
     _, band, share = min(fits)
-    vctrl = vdd - ENDS["slow"] - share * (ENDS["fast"] - ENDS["slow"])
+    fast_below, slow_below = window_below_vdd(vdd)
+    vctrl = vdd - slow_below - share * (fast_below - slow_below)
     return band, vctrl, share
 
 
@@ -504,13 +505,14 @@ def measure(corner, frequencies=None):
         realigned = realigned.result()
     resistance, c1, c2 = filter_values(corner)
 
+    fast_below, slow_below = window_below_vdd(corner.vdd)
     values = {"corner": corner.name, "vdd_v": corner.vdd, "fref_hz": FREF,
-              "vctrl_fast_v": corner.vdd - ENDS["fast"], "vctrl_slow_v": corner.vdd - ENDS["slow"],
+              "vctrl_fast_v": corner.vdd - fast_below, "vctrl_slow_v": corner.vdd - slow_below,
               "vctrl_mid_v": levels.mid_v, "hold_fast_v": levels.hold_fast_v, "hold_slow_v": levels.hold_slow_v,
               "clamp_fast_v": levels.clamp_fast_v, "clamp_slow_v": levels.clamp_slow_v}
     for k in BANDS:
-        values[f"ring_b{k}_fast_hz"] = frequencies[k, ENDS["fast"]]
-        values[f"ring_b{k}_slow_hz"] = frequencies[k, ENDS["slow"]]
+        values[f"ring_b{k}_fast_hz"] = frequencies[k, fast_below]
+        values[f"ring_b{k}_slow_hz"] = frequencies[k, slow_below]
     values |= {"pushing_pct_per_pct": push, "buffer_ps_per_mv": buffer, "icp_dn_a": pump.icp_dn_a,
                "trim_ratio_base": pump.ratio_base}
     values |= {f"trim_ratio_bit{j}": pump.ratio_bits[j] for j in TRIM_BITS}

@@ -15,8 +15,15 @@ from measure.errors import MeasurementError
 FREF = 250e6
 T_REF = 1 / FREF
 
-# Control window below vdd, fast end first
-WINDOW_BELOW_VDD = (0.44, 0.36)
+# Control window as shares of vdd, fast end first
+# The pump's hold ladder divides vdd, so the window's ends follow the supply: vdd - 0.44 V at 0.7 V
+# and vdd - 0.36 V at 0.735 V.
+WINDOW_SHARES = (0.44 / 0.7, 0.36 / 0.735)
+
+
+def window_below_vdd(vdd):
+    """The window's ends in volts below vdd at a supply, fast end first, where the pump's ladder holds them."""
+    return tuple(round(share * vdd, 4) for share in WINDOW_SHARES)
 
 
 @dataclass(frozen=True)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.deck import (Corner, SimulationError, driver, initial_conditions, parse_snapshot, pwl,  # noqa: E402
-                          snapshot_commands, vector)
+                          snapshot_commands, vector, window_below_vdd)
 from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.static import (bracketed_root, equilibrium_time, idle_corrected_charge, search_codes,  # noqa: E402
@@ -29,9 +29,15 @@ T_REF_NS = 1e9 / FREF
 RATIOS = (12, 16)
 NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 
-# Control window below vdd, and the band that holds each ratio's frequency at the corner
-ENDS = {"fast": 0.44, "slow": 0.36}
+# Window ends, and the band that holds each ratio's frequency at the corner
+ENDS = ("fast", "slow")
 BANDS = {"tt": {12: 0, 16: 4}, "ss": {12: 1, 16: 6}, "ff": {12: 0, 16: 2}}
+
+
+def window_vctrl(corner, end):
+    """vctrl (V) at a window end, where the pump's ladder holds it at the corner's supply."""
+    return corner.vdd - dict(zip(ENDS, window_below_vdd(corner.vdd)))[end]
+
 
 # Mismatch: sigma of delvtrand for one fin (V), divided by the square root of the fin count
 SIGMA_ONE_FIN_V = 0.015
@@ -298,7 +304,7 @@ def code_sources(levels):
 
 def ring_source(corner, case, phase_deg):
     """The ring pair copy's input: a sine at N x fref between vctrl and vdd, through a resistance per side."""
-    low = corner.vdd - ENDS[case.end]
+    low = window_vctrl(corner, case.end)
     middle, swing = (corner.vdd + low) / 2, (corner.vdd - low) / 2
     frequency = case.ratio * FREF
     return [f"Vring_p r3p_src 0 SIN({middle:.6f} {swing:.6f} {frequency:.6e} 0 0 {phase_deg % 360:.6f})",
@@ -309,7 +315,7 @@ def ring_source(corner, case, phase_deg):
 
 def bench_lines(corner, case, vbn, names, reference_ns, release_ns, reset_release_ns, phase_deg, inject=True):
     """Sources, loads and the blocks' instances of a run of the open ring."""
-    vctrl = corner.vdd - ENDS[case.end]
+    vctrl = window_vctrl(corner, case.end)
     points = [(0.0, 0)] if reference_ns is None else [(0.0, 0), (reference_ns, 0), (reference_ns + EDGE_PS * 1e-3, 1)]
     lines = ["Vsupply vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.6f}", f"Vvbn vbn 0 {vbn:.6f}",
              f"Vref ref_src 0 PWL({pwl(points)})"]
@@ -371,7 +377,7 @@ def simulate(corner, name, text):
 def replica_vbn(corner, case):
     """vbn that the replica bias gives with vctrl at the window end, from its operating point."""
     name = f"replica_{case.name}"
-    vctrl = corner.vdd - ENDS[case.end]
+    vctrl = window_vctrl(corner, case.end)
     lines = [f".include \"{corner.netlist}\"", "Vsupply vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.6f}", "Ven en 0 {vdd}"]
     lines += [f"Vband{bit} band{bit} 0 {{{(case.band >> bit) & 1}*vdd}}" for bit in range(3)]
     lines += ["Xbias vctrl vbn band0 band1 band2 en vdd 0 replica_bias"]
@@ -404,7 +410,7 @@ def warm_start(corner, case, seeded, vbn):
     and the ring copy's running state are carried into the measured runs.
     """
     name = f"warm_{case.name}"
-    vctrl = corner.vdd - ENDS[case.end]
+    vctrl = window_vctrl(corner, case.end)
     stop = source_edge_ns(case, FIRST_WINDOW_CYCLE[case.ratio], 0.0) - SNAPSHOT_LEAD_NS
     lines = bench_lines(corner, case, vbn, seeded.names, None, RELEASE_NS, None, 0.0)
     ics = initial_conditions([("vdd", corner.vdd), ("xref.vctrl_ref", vctrl), ("xref.vbn_ref", vbn),
@@ -515,7 +521,7 @@ def charge_deck_lines(corner, end, code, seeded, errors_ps):
 
     Every copy has its own drivers and its own vctrl source, so the copies see one another only through vdd.
     """
-    vctrl = corner.vdd - ENDS[end]
+    vctrl = window_vctrl(corner, end)
     edge = charge_timing(errors_ps)[0]
     lines = ["Vsupply vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl:.6f}"]
     lines += code_sources(trim_levels(code))

@@ -4,12 +4,12 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from benches.deck import SimulationError, driver, pwl
+from benches.deck import WINDOW_SHARES, SimulationError, driver, pwl
 from measure.edges import crossings
 from measure.errors import MeasurementError
 from measure.kappa import held_dips_mv, kappa_slope, realignment_points
@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIO = 12
 CORE_FILE = ROOT / "circuits" / "mdll_core.sp"
 
-# hold1, hold0 of each window end, and the window end below vdd
-ENDS = {"fast": (1, 1, 0.44), "slow": (1, 0, 0.36)}
+# hold1, hold0 of each window end, and the window end below vdd as a share of vdd
+ENDS = {"fast": (1, 1, WINDOW_SHARES[0]), "slow": (1, 0, WINDOW_SHARES[1])}
 
 # Planned offsets of the injected reference edges from the ring's own edge at the PFD (ps), one a
 # reference cycle. Their order is balanced about the middle one, so a steady drift over the run
@@ -46,6 +46,11 @@ SETTLE_CYCLES = 4
 EDGE_PS = 15.0
 MAX_STEP_PS = 2.0
 LEAST_SPREAD_PS = 30.0
+
+# Offsets that land further than this from their plan are placed once more, with the period that the
+# measured run itself shows. At a slow band's slow end the ring still lengthens by about 1% after the
+# probe, which moves every offset after the first some 55 ps late at N = 12.
+PLACEMENT_TOLERANCE_PS = 15.0
 
 # The measured run stops this long after the closing edge reaches the PFD. Nothing after that edge and
 # its fb edge is read (the reference pair the model times crosses before ref_pfd), and at tt and ff
@@ -269,7 +274,14 @@ class Realignment:
     run: Run
 
 
-def realign(corner, band, end, start, found):
+def placement_miss_ps(offsets_ps):
+    """Largest distance (ps) of the offsets that a run gave from the planned ones."""
+    if len(offsets_ps) != len(OFFSETS_PS):
+        raise MeasurementError(f"{len(offsets_ps)} offsets where {len(OFFSETS_PS)} were planned")
+    return float(np.max(np.abs(np.asarray(offsets_ps, dtype=float) - np.asarray(OFFSETS_PS))))
+
+
+def realign(corner, band, end, start, found, placed_again=False):
     """Held vctrl with injection on: reference edges at the planned offsets, kappa from the next fb edges, and the
     dips at the injected edges and at the reference's falling edges between windows."""
     hold = ENDS[end][:2]
@@ -293,6 +305,14 @@ def realign(corner, band, end, start, found):
         raise SimulationError(f"{name}: the first fb edge came at {fb[0] * 1e9:.3f} ns, "
                               f"not at {found.first_fb_ns:.3f} ns as the probe predicted")
     offsets, following, periods = realignment_points(reference[:len(OFFSETS_PS)], fb, clk, RATIO, SETTLE_CYCLES)
+    # place the edges once more from the run's own period when they missed the plan
+    missed = placement_miss_ps(offsets)
+    if missed > PLACEMENT_TOLERANCE_PS and not placed_again:
+        period_ns = float(np.mean(periods)) * 1e-3
+        print(f"kappa: band {band}, {end} end: offsets up to {missed:.1f} ps from the plan, placed again with a "
+              f"period of {period_ns * 1e3:.2f} ps in place of {found.period_ns * 1e3:.2f}", file=sys.stderr, flush=True)
+        again = realign(corner, band, end, start, replace(found, period_ns=period_ns), placed_again=True)
+        return replace(again, run=Run(again.run.log, again.run.cpu_s + run.cpu_s, again.run.points + run.points))
     if np.ptp(offsets) < LEAST_SPREAD_PS:
         raise MeasurementError(f"{name}: the offsets spread over only {np.ptp(offsets):.1f} ps")
     fit = kappa_slope(offsets, following)
@@ -310,4 +330,4 @@ def realign(corner, band, end, start, found):
     quiet = (wave.time > injected[0] + 1e-9) & (wave.time < injected[-1])
     held = float(np.mean(wave["xcore.vctrl"][quiet]))
     return Realignment(fit, tuple(offsets), tuple(following), tuple(injected_dips), tuple(idle_dips),
-                       (held - (corner.vdd - ENDS[end][2])) * 1e3, run)
+                       (held - corner.vdd * (1 - ENDS[end][2])) * 1e3, run)

@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
-from benches.deck import (FREF, RING, T_REF, WINDOW_BELOW_VDD, Corner, Run, SimulationError,  # noqa: E402
+from benches.deck import (FREF, RING, T_REF, Corner, Run, SimulationError,  # noqa: E402
                           combined_usage, driver, filter_elements, header_parameters, initial_conditions,
-                          parse_snapshot, pwl, ring_average, run_usage, simulate, snapshot_commands, vector)
+                          parse_snapshot, pwl, ring_average, run_usage, simulate, snapshot_commands, vector,
+                          window_below_vdd)
 from benches.loop_model import ModelError, build_model, run_model, write_measured  # noqa: E402
 from measure.dip import largest_dip_mv  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
@@ -267,8 +268,9 @@ def paired_errors_ps(references, fb):
 
 def window_slope(frequencies, band, vdd):
     """d(ln f)/d(vctrl) of a band (1/V) between the window's ends."""
-    fast, slow = (frequencies[band, below] for below in WINDOW_BELOW_VDD)
-    return math.log(fast / slow) / ((vdd - WINDOW_BELOW_VDD[0]) - (vdd - WINDOW_BELOW_VDD[1]))
+    fast_below, slow_below = window_below_vdd(vdd)
+    fast, slow = frequencies[band, fast_below], frequencies[band, slow_below]
+    return math.log(fast / slow) / (slow_below - fast_below)
 
 
 def error_slope_ps_per_v(log_slope_per_v, share=1.0):
@@ -476,7 +478,7 @@ def settle(corner, setup, frequencies, nodes, compared=COMPARED_CYCLES, stepped=
     behaviour_pool = concurrent.futures.ThreadPoolExecutor(1)
     behaviour = None
     if substitute:
-        band_ends = tuple(frequencies[setup.band, below] for below in WINDOW_BELOW_VDD)
+        band_ends = tuple(frequencies[setup.band, below] for below in window_below_vdd(corner.vdd))
         behaviour = behaviour_pool.submit(behavioural_settle, corner, setup, band_ends, reset_ps, path_ps)
     warm = warm_start(corner, setup, kick, nodes)
     usage["warm"] = run_usage(warm.run)
@@ -548,7 +550,8 @@ def behavioural_ring(band_ends, vdd, ratio, injections_ns):
     own N-th edge after the injection before it, late or early, and falls once the hold moves on.
     """
     fast, slow = band_ends
-    slow_v, fast_v = vdd - WINDOW_BELOW_VDD[1], vdd - WINDOW_BELOW_VDD[0]
+    fast_below, slow_below = window_below_vdd(vdd)
+    slow_v, fast_v = vdd - slow_below, vdd - fast_below
     slope = math.log(fast / slow) / (fast_v - slow_v)
     return [
         f"Vinject inject 0 PWL({pulse_train(injections_ns, SAMPLE_NS)})",
@@ -570,7 +573,8 @@ def behavioural_start(band_ends, vdd, ratio, path_ps, error_ps):
     reaches the PFD and fb N ring periods after the injection.
     """
     fast, slow = band_ends
-    slow_v, fast_v = vdd - WINDOW_BELOW_VDD[1], vdd - WINDOW_BELOW_VDD[0]
+    fast_below, slow_below = window_below_vdd(vdd)
+    slow_v, fast_v = vdd - slow_below, vdd - fast_below
     cycle_s = (T_REF_NS * 1e3 - path_ps - error_ps) * 1e-12
     if cycle_s <= 0:
         raise MeasurementError(f"no ring period gives a first error of {error_ps} ps after a path of {path_ps} ps")
@@ -793,18 +797,19 @@ def preset(corner):
                                 climbing=True)
 
     found = {}
-    with concurrent.futures.ThreadPoolExecutor(len(WINDOW_BELOW_VDD)) as pool:
-        for ends in pool.map(window_end, WINDOW_BELOW_VDD):
+    fast_below, slow_below = window_below_vdd(corner.vdd)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        for ends in pool.map(window_end, (fast_below, slow_below)):
             found |= ends
     settings = {}
     for ratio in RATIOS:
         target = ratio * FREF
         fits = []
         for band in range(8):
-            fast, slow = found[band, WINDOW_BELOW_VDD[0]], found[band, WINDOW_BELOW_VDD[1]]
+            fast, slow = found[band, fast_below], found[band, slow_below]
             if slow <= target <= fast:
                 share = np.log(target / slow) / np.log(fast / slow)
-                vctrl = corner.vdd - WINDOW_BELOW_VDD[1] - share * (WINDOW_BELOW_VDD[0] - WINDOW_BELOW_VDD[1])
+                vctrl = corner.vdd - slow_below - share * (fast_below - slow_below)
                 fits.append((abs(share - 0.5), band, vctrl))
         if not fits:
             raise SimulationError(f"preset: no band reaches {target / 1e9:.2f} GHz at {corner.name}")

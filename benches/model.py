@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import noise as noise_budget  # noqa: E402
-from benches.deck import T_REF, Corner, SimulationError  # noqa: E402
+from benches.deck import T_REF, Corner, SimulationError, window_below_vdd  # noqa: E402
 from benches.loop_model import ModelError, build_model, progress, run_model, write_measured  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model_run import ModelRunError, parse_figures, worst  # noqa: E402
@@ -103,7 +103,9 @@ def main():
     ring_cost = blocks.Cost()
     frequencies = blocks.ring_frequencies(corner, ring_cost)
     point = noise_budget.ring_point({f"ring_b{band}_{end}_hz": frequencies[band, below]
-                                     for band in blocks.BANDS for end, below in blocks.ENDS.items()} | {"vdd_v": corner.vdd})
+                                     for band in blocks.BANDS
+                                     for end, below in zip(("fast", "slow"), window_below_vdd(corner.vdd))}
+                                    | {"vdd_v": corner.vdd})
     progress(f"noise runs in band {point.band} at {point.vctrl:.4f} V")
     noise_pool = concurrent.futures.ThreadPoolExecutor(1)
     noise_job = noise_pool.submit(noise_budget.measure_point, corner, point)

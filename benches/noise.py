@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from benches.deck import FREF, RING, Corner, SimulationError, driver, simulate  # noqa: E402
-from blocks import ENDS, code_levels, operating_point  # noqa: E402
+from benches.deck import FREF, RING, Corner, SimulationError, driver, simulate, window_below_vdd  # noqa: E402
+from blocks import code_levels, operating_point  # noqa: E402
 from measure import noise  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.params import read_params  # noqa: E402
@@ -391,7 +391,7 @@ def output_buffer(corner):
 def ring_point(values):
     frequencies = {}
     for band in range(8):
-        for end, below in ENDS.items():
+        for end, below in zip(("fast", "slow"), window_below_vdd(values["vdd_v"])):
             frequencies[band, below] = values[f"ring_b{band}_{end}_hz"]
     band, vctrl, _ = operating_point(frequencies, RATIO, values["vdd_v"])
     return RingPoint(band, vctrl, 1 / (RATIO * FREF))

@@ -6,7 +6,7 @@
 * vdd, res_scale, cap_scale and wire_cap come from the corner's header, so the deck sets none of them
 
 * run settings, changed between analyses by the control block
-.param tref=1n tfb=1n period=4n win=0.40 rforce=1m rst_end=0.1n
+.param tref=1n tfb=1n period=4n win=0.5714 rforce=1m rst_end=0.1n
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 .param h0=0 h1=0 h0_next=0 h1_next=0 hold_end=1
 
@@ -46,7 +46,7 @@ Xfilter pump_out vctrl vdd 0 loop_filter
 
 * force the pump output for current and charge runs, open otherwise
 Rforce pump_out force {rforce}
-Vforce force 0 {vdd-win}
+Vforce force 0 {vdd*(1-win)}
 
 .option method=trap
 .control
@@ -57,8 +57,10 @@ set supply = "$&supply"
 
 * measure pump currents with one lone edge latching up or dn, output forced
 echo "step: pump currents across the window at code 64"
+* The forced levels are shares of vdd below vdd, as the ladder makes them: mid-window, the fast
+* end, two points between, and the slow end.
 alterparam period=100n
-foreach w 0.40 0.44 0.42 0.38 0.36
+foreach w 0.5714 0.6286 0.6 0.53 0.4898
   alterparam win=$w
   alterparam tref=0.2n
   alterparam tfb=1u
@@ -82,7 +84,7 @@ foreach w 0.40 0.44 0.42 0.38 0.36
     set failures = "$&failures"
   end
   let ratio = (0 - $iup_now) / idn
-  if $w = 0.40
+  if $w = 0.5714
     let idn_ua = idn * 1e6
     let iup_ua_code64 = (0 - $iup_now) * 1e6
     echo "idn_ua = $&idn_ua"
@@ -95,11 +97,11 @@ foreach w 0.40 0.44 0.42 0.38 0.36
     let deviation = abs(ratio / $ratio_mid - 1) * 100
     let worst = max($worst, deviation)
     set worst = "$&worst"
-    echo "  vctrl at vdd-$w: up/down ratio $&ratio"
+    echo "  vctrl at $w vdd below vdd: up/down ratio $&ratio"
   end
 end
 echo "mismatch_pct = $worst"
-alterparam win=0.40
+alterparam win=0.5714
 
 * measure the trim range at mid-window
 echo "step: trim range"

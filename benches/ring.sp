@@ -66,8 +66,10 @@ Xout s2p s2n out vdd vss ring_to_cmos
 set noaskquit
 
 * control window as swing vdd - vctrl, and the run lengths in ring cycles
-let swing_slow = 0.36
-let swing_fast = 0.44
+* The window's ends are where the pump's ladder holds vctrl, shares of the corner's supply.
+let supply = @ven[dc]
+let swing_slow = supply*0.36/0.735
+let swing_fast = supply*0.44/0.7
 let swing_mid = 0.40
 let dv = 0.01
 let clamp = 0.03

@@ -85,46 +85,49 @@ Nbf_lo dummy bf_a vss vss nmos_lvt l=20n nfin=3 $ mirror load
 Cdummy dummy vss {200f*cap_scale}
 
 * hold and clamp levels
-* Taps sit at vdd-0.334, -0.36, -0.40, -0.44 and -0.466 V at 0.7 V, about 60 uA. tapgen, at
-* vdd-0.182 V, biases the current generator.
-* The clamp taps are 4 mV inside the 30 mV limits to leave room for the clamp's own error.
+* The ladder divides vdd, while the band plan holds at vdd-0.36 and vdd-0.44 V. The slow tap is
+* therefore placed at vdd-0.36 V at the highest supply (0.735 V) and the fast tap at vdd-0.44 V at
+* the nominal one, so band 0 still reaches 3.0 GHz at the ff corner and band 7 keeps its margin
+* at 0.665 V. At 0.7 V the taps sit at vdd-0.317, -0.343, -0.40, -0.44 and -0.466 V, about 60 uA,
+* and tapgen at vdd-0.182 V biases the current generator.
+* Each clamp tap sits 26 mV (at 0.7 V) outside its hold tap, inside the 30 mV limit.
 Rtapgen vdd tapgen {3.033k*res_scale}
-Rtap33 tapgen tap33 {2.534k*res_scale}
-Rtap36 tap33 tap36 {0.433k*res_scale}
-Rtap40 tap36 tap40 {0.667k*res_scale}
-Rtap44 tap40 tap44 {0.667k*res_scale}
-Rtap47 tap44 tap47 {0.433k*res_scale}
-Rtap00 tap47 vss {3.9k*res_scale}
+Rtap_cs tapgen tap_clamp_slow {2.248k*res_scale}
+Rtap_hs tap_clamp_slow tap_slow {0.433k*res_scale}
+Rtap_mid tap_slow tap_mid {0.953k*res_scale}
+Rtap_hf tap_mid tap_fast {0.667k*res_scale}
+Rtap_cf tap_fast tap_clamp_fast {0.433k*res_scale}
+Rtap00 tap_clamp_fast vss {3.9k*res_scale}
 
 * select the hold level
-Nse_fn end_level hold0 tap44 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
-Nse_fp end_level hold0_b tap44 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
-Nse_sn end_level hold0_b tap36 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
-Nse_sp end_level hold0 tap36 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_fn end_level hold0 tap_fast vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_fp end_level hold0_b tap_fast vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_sn end_level hold0_b tap_slow vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nse_sp end_level hold0 tap_slow vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
 Nsl_en hold_level hold1 end_level vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
 Nsl_ep hold_level hold1_b end_level vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
-Nsl_mn hold_level hold1_b tap40 vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
-Nsl_mp hold_level hold1 tap40 vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_mn hold_level hold1_b tap_mid vss nmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
+Nsl_mp hold_level hold1 tap_mid vdd pmos_lvt l=20n nfin=8 $ tap mux, small against the ladder
 
 * hold switch onto vctrl
 Nhold_n out run_b hold_level vss nmos_lvt l=20n nfin=8 $ settles within 100 ns on the filter
 Nhold_p out run hold_level vdd pmos_lvt l=20n nfin=8 $ settles within 100 ns on the filter
 
-* fast-end clamp, sources current when vctrl falls below tap47
+* fast-end clamp, sources current when vctrl falls below tap_clamp_fast
 * An NMOS pair lets the follower gate swing to vdd, so the follower can source the largest up current.
 Nbn_ref vbn vbp vdd vdd pmos_lvt l=100n nfin=2 $ bias only
 Nbn vbn vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
 Ncl_tail cl_tail vbn vss vss nmos_lvt l=100n nfin=1 $ bias only
-Ncl_in cl_a tap47 cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
+Ncl_in cl_a tap_clamp_fast cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
 Ncl_fb cl_gate out cl_tail vss nmos_slvt l=40n nfin=2 $ input pair, low threshold for the tail
 Ncl_ld cl_a cl_a vdd vdd pmos_lvt l=40n nfin=1 $ mirror load
 Ncl_lo cl_gate cl_a vdd vdd pmos_lvt l=40n nfin=1 $ mirror load
 Ncl_src vdd cl_gate out vss nmos_slvt l=20n nfin=8 $ follower, sources the largest up current against body effect
 
-* slow-end clamp, sinks current when vctrl rises above tap33
+* slow-end clamp, sinks current when vctrl rises above tap_clamp_slow
 Nch_tail ch_tail vbp vdd vdd pmos_lvt l=100n nfin=2 $ bias only
 Nch_in ch_a out ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
-Nch_fb ch_gate tap33 ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
+Nch_fb ch_gate tap_clamp_slow ch_tail vdd pmos_slvt l=40n nfin=2 $ input pair, headroom at vctrl
 Nch_ld ch_a ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
 Nch_lo ch_gate ch_a vss vss nmos_lvt l=40n nfin=1 $ mirror load
 Nch_snk out ch_gate vss vss nmos_rvt l=20n nfin=12 $ sinks the down current of ss from a low gate, low leakage
@@ -161,11 +164,11 @@ Cwsv_tail sv_tail vss {wire_cap}
 Cwsv_a sv_a vss {wire_cap}
 Cwbf_tail bf_tail vss {wire_cap}
 Cwbf_a bf_a vss {wire_cap}
-Cwtap31 tap33 vss {wire_cap}
-Cwtap34 tap36 vss {wire_cap}
-Cwtap38 tap40 vss {wire_cap}
-Cwtap42 tap44 vss {wire_cap}
-Cwtap45 tap47 vss {wire_cap}
+Cwtap_clamp_slow tap_clamp_slow vss {wire_cap}
+Cwtap_slow tap_slow vss {wire_cap}
+Cwtap_mid tap_mid vss {wire_cap}
+Cwtap_fast tap_fast vss {wire_cap}
+Cwtap_clamp_fast tap_clamp_fast vss {wire_cap}
 Cwend_level end_level vss {wire_cap}
 Cwhold_level hold_level vss {wire_cap}
 Cwvbn vbn vss {wire_cap}

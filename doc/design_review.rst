@@ -389,6 +389,12 @@ exists.
        run, and is checked against a transistor ripple run.
      - *Planned*, with the model's repair: a transistor ripple run from the locked snapshot at tt
        and ff beside the model's supply_jitter, within 30%.
+   * - M13
+     - At ff the slow hold sits 18 mV inside the window, band 0 reaches 3.17 GHz, and N = 12
+       fails.
+     - serious
+     - Ladder taps as shares of vdd enclosing the window at every supply.
+     - *Covered*: logic bench lock_ff_n12, ring bench at the held ends.
    * - Q1
      - With replicas of the mux halves ahead of the detector and the halves still 10 ps apart, the
        trim settles with the reference 10 ps after the ring's own edge at the mux inputs, where

@@ -23,7 +23,7 @@ from benches import deck  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 TT = {"name": "tt", "vdd": 0.7, "model": "7nm_TT.pm", "temp": 25}
-SWEEP_BELOW_VDD = (0.33, 0.36, 0.40, 0.44, 0.47)
+SWEEP_BELOW_VDD = (0.317, 0.343, 0.40, 0.44, 0.466)
 
 
 def typical_corner():
@@ -53,7 +53,7 @@ def tuning(corner):
     for band in range(8):
         below = np.array(SWEEP_BELOW_VDD)
         axes.plot(corner.vdd - below, [found[band, value] / 1e9 for value in below], marker="o", label=f"band {band}")
-    for level in deck.WINDOW_BELOW_VDD:
+    for level in deck.window_below_vdd(corner.vdd):
         axes.axvline(corner.vdd - level, color="grey", linestyle="--", linewidth=0.8)
     for ghz in (3.0, 3.5, 4.0):
         axes.axhline(ghz, color="grey", linestyle=":", linewidth=0.8)

@@ -39,6 +39,7 @@ NO_PASSIVES = ("detector", "divider", "pump")
 CROSSINGS = (
     Case("slow_cold", "ss", (("temp", "0"),), "ss devices at 0 °C, 0.665 V, passives +20 %"),
     Case("fast_hot_low", "ff", (("temp", "105"), ("vdd", "0.665")), "ff devices at 105 °C and 0.665 V, passives −20 %"),
+    Case("fast_hot", "ff", (("temp", "105"),), "ff devices at 105 °C, 0.735 V, passives −20 %"),
     Case("passives_low_slow", "ss", (("res_scale", "0.8"), ("cap_scale", "0.8")),
          "ss devices at 105 °C, 0.665 V, passives −20 %"),
     Case("passives_high_fast", "ff", (("res_scale", "1.2"), ("cap_scale", "1.2")),

@@ -9,11 +9,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import blocks  # noqa: E402
-from benches.deck import Corner, Run  # noqa: E402
+from benches.deck import Corner, Run, window_below_vdd  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.waveform import Waveform  # noqa: E402
 
-FAST, SLOW = blocks.ENDS["fast"], blocks.ENDS["slow"]
+FAST, SLOW = window_below_vdd(0.7)
 
 
 def ring_table(pairs):
@@ -103,7 +103,7 @@ def test_guessed_stops_follow_only_a_slower_point():
 
 
 def test_every_ring_deck_climbs_one_end():
-    decks = blocks.ring_decks()
+    decks = blocks.ring_decks(0.7)
     assert sorted(point for deck in decks for point in deck) == sorted(
         (band, below) for band in blocks.BANDS for below in (FAST, SLOW))
     for deck in decks:
@@ -123,12 +123,12 @@ def test_ring_deck_stops_by_the_point_before(monkeypatch, tmp_path):
     found, cpu = blocks.ring_points(corner, [(0, SLOW), (1, SLOW), (0, FAST)], "ring_test")
     assert found == {(0, SLOW): 4e9, (1, SLOW): 4.1e9, (0, FAST): 4.2e9} and cpu == 1.5
     runs = [line for line in decks[0].splitlines() if line.startswith("tran ")]
-    fixed = f"tran 1p {blocks.RING_STOP_NS[SLOW]}n 0 2p"
-    assert runs == [fixed, "tran 1p $&next_stop 0 2p", f"tran 1p {blocks.RING_STOP_NS[FAST]}n 0 2p"]
+    fixed = f"tran 1p {blocks.RING_STOP_NS['slow']}n 0 2p"
+    assert runs == [fixed, "tran 1p $&next_stop 0 2p", f"tran 1p {blocks.RING_STOP_NS['fast']}n 0 2p"]
 
     # the guessed stop never runs past the fixed one
     lines = decks[0].splitlines()
     guessed = lines.index("tran 1p $&next_stop 0 2p")
-    assert lines[guessed - 3:guessed] == [f"if next_stop > {blocks.RING_STOP_NS[SLOW]}e-9",
-                                          f"let next_stop = {blocks.RING_STOP_NS[SLOW]}e-9", "end"]
+    assert lines[guessed - 3:guessed] == [f"if next_stop > {blocks.RING_STOP_NS['slow']}e-9",
+                                          f"let next_stop = {blocks.RING_STOP_NS['slow']}e-9", "end"]
     assert lines.count(f"let next_stop = last + (last-first)/{blocks.RING_LAST_RISE - blocks.RING_FIRST_RISE}") == 3

@@ -99,7 +99,7 @@ def test_open_ring_deck_drives_the_ring_copy_at_the_ratio():
     case = injection.Case(16, "slow", 4)
     lines = injection.bench_lines(CORNER, case, 0.25, NAMES, 0.1, None, 0.02, 90.0, inject=False)
     ring = [line for line in lines if line.startswith("Vring_p")][0]
-    assert "4.000000e+09" in ring and "0.520000" in ring and "0.180000" in ring
+    assert "4.000000e+09" in ring and "0.528550" in ring and "0.171450" in ring
     assert "Rring_p r3p_src r3p 200" in lines
     assert "Vinj_en inj_en_src 0 {0*vdd}" in lines
     assert "Vnsel1 nsel1_src 0 {1*vdd}" in lines

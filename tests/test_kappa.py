@@ -240,3 +240,19 @@ def test_bands_default_to_the_bounding_pair():
 def test_bands_outside_the_plan_are_refused(text):
     with pytest.raises(bench.SimulationError):
         bench.chosen_bands(text)
+
+
+# placement of the measured run's edges
+
+def test_placement_miss_is_the_largest_distance_from_the_plan():
+    planned = list(kappa_runs.OFFSETS_PS)
+    assert kappa_runs.placement_miss_ps(planned) == 0.0
+    late = [planned[0] + 3.0] + [offset + 55.0 for offset in planned[1:]]
+    assert kappa_runs.placement_miss_ps(late) == pytest.approx(55.0)
+    early = [offset - 20.0 if index == 2 else offset for index, offset in enumerate(planned)]
+    assert kappa_runs.placement_miss_ps(early) == pytest.approx(20.0)
+
+
+def test_placement_miss_with_a_missing_offset_fails():
+    with pytest.raises(MeasurementError, match="4 offsets where 5"):
+        kappa_runs.placement_miss_ps(list(kappa_runs.OFFSETS_PS)[:4])

@@ -229,9 +229,11 @@ def test_error_slope_sign_and_size():
 
 def test_window_slope_of_known_ends():
     vdd = 0.7
-    frequencies = {(4, 0.44): 4.4e9, (4, 0.36): 4.0e9}
+    fast_below, slow_below = deck.window_below_vdd(vdd)
+    frequencies = {(4, fast_below): 4.4e9, (4, slow_below): 4.0e9}
     slope = loop.window_slope(frequencies, 4, vdd)
-    assert slope == pytest.approx(math.log(1.1) / -0.08)
+    assert slope == pytest.approx(math.log(1.1) / (slow_below - fast_below))
+    assert slope == pytest.approx(math.log(1.1) / -0.0971)
     assert slope < 0
 
 
@@ -435,7 +437,8 @@ def test_substitute_edges_are_shorter():
 def test_behavioural_start_gives_the_intended_error():
     ends, vdd, ratio = (4.4e9, 3.6e9), 0.7, 16
     vctrl = loop.behavioural_start(ends, vdd, ratio, -4.0, 10.0)
-    slow_v, fast_v = vdd - deck.WINDOW_BELOW_VDD[1], vdd - deck.WINDOW_BELOW_VDD[0]
+    fast_below, slow_below = deck.window_below_vdd(vdd)
+    slow_v, fast_v = vdd - slow_below, vdd - fast_below
     frequency = ends[1] * np.exp(np.log(ends[0] / ends[1]) * (vctrl - slow_v) / (fast_v - slow_v))
     error_ps = loop.T_REF_NS * 1e3 - (-4.0) - ratio / frequency * 1e12
     assert error_ps == pytest.approx(10.0, abs=1e-6)
@@ -501,8 +504,8 @@ def test_preset_climbs_each_window_end(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "simulate", fake_simulate)
     corner = deck.Corner("tt", 0.7, tmp_path / "header", tmp_path / "netlist", tmp_path)
     settings, found = loop.preset(corner)
-    assert sorted(decks) == ["preset_end360", "preset_end440"]
-    assert found[0, 0.44] == 3.2e9 and found[7, 0.36] == pytest.approx(4.0e9)
+    assert sorted(decks) == ["preset_end343", "preset_end440"]
+    assert found[0, 0.44] == 3.2e9 and found[7, 0.3429] == pytest.approx(4.0e9)
     assert [settings[ratio].band for ratio in (12, 14, 16)] == [1, 3, 6]
 
     # only the first run of a deck takes the fixed stop, and a guessed stop never runs past it

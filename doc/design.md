@@ -51,9 +51,10 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
 
 ## Changes from the plan
 
-- **Control window.** The window is vctrl = vdd − 0.44 V (fast end) to vdd − 0.36 V (slow end),
-  20 mV lower than planned. On the planned window Kvco,rel varied 1.6 times at ff, at the budget's
-  limit. The pump's hold taps and clamps moved with it (clamps at vdd − 0.466 V and vdd − 0.334 V).
+- **Control window.** The band plan was laid out for vctrl = vdd − 0.44 V (fast end) to
+  vdd − 0.36 V (slow end), 20 mV lower than planned, because on the planned window Kvco,rel varied
+  1.6 times at ff, at the budget's limit. The window that the pump holds is set by its ladder,
+  which divides vdd, so its ends are shares of the supply (table below).
 - **PFD reference path.** The plan gave the PFD a CMOS copy of the reference. That copy reaches the
   PFD about 100 ps before the injected edge reaches the mux, measured against fb, which is four
   times the trim's reach. ref_pfd now passes through a converter and a copy of the divider's fb
@@ -90,8 +91,24 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
 - **Passive spread.** R and C move together by 20% at the corners, so the ripple pole moves from
   199 MHz at tt to 138 MHz at ss and 311 MHz at ff, outside the plan's 150 to 250 MHz. At 138 MHz
   the lag at 10 MHz is 4.1°.
-- **Hold levels follow vdd.** The hold and clamp ladder divides vdd, so at ss and ff its taps sit
-  up to 19 mV from the vdd-referred window. A tracking reference was not built.
+- **Hold levels follow vdd.** The hold and clamp ladder divides vdd. A slow tap at vdd − 0.36 V
+  at 0.7 V held vctrl at vdd − 0.378 V at ff, where band 0 runs at 3.17 GHz, and the band search
+  stopped on error 1 at N = 12. The slow tap now sits at vdd − 0.36 V at the highest supply and
+  the fast tap at vdd − 0.44 V at 0.7 V, so the band plan's window lies inside the held one at
+  every supply. Every bench reads the window's ends at these shares, and the model takes its hold
+  levels from the pump's own operating points.
+
+| Level | Share of vdd below vdd | At 0.665 V | At 0.7 V | At 0.735 V |
+|---|---|---|---|---|
+| Slow-end clamp tap | 0.4527 | 0.301 | 0.317 | 0.333 |
+| Slow end (hold 10) | 0.4898 | 0.326 | 0.343 | 0.360 |
+| Mid-window (hold 01) | 0.5714 | 0.380 | 0.400 | 0.420 |
+| Fast end (hold 11) | 0.6286 | 0.418 | 0.440 | 0.462 |
+| Fast-end clamp tap | 0.6657 | 0.443 | 0.466 | 0.489 |
+
+  A tracking reference was not built, because nothing on the die gives a supply-independent
+  voltage without a bandgap. The wider window at 0.7 V and 0.665 V raises Kvco,rel at the slow
+  end (Loop gain below).
 - **Pump reference that follows temperature.** The down current comes from a weak-inversion
   generator rather than a beta multiplier, so it rises at the hot slow corner and the loop gain
   stays inside the plan's bounds at every sign-off corner (see Loop gain below).
@@ -103,26 +120,25 @@ high from about T/4 before to T/4 after the replaced edge at the mux input.
 ## Block bench figures
 
 All figures below are from the schematic. The ring, ripple and divider benches are run by
-`signoff run` at every corner, and the README's table gives their rows. The pump and detector
-benches carry no row yet, so signoff does not run them, and their figures come from their own runs
-(`make pump CORNER=tt`, `make detector CORNER=tt`, and the same decks with the ss and ff corner
-headers before the control window moved).
+`signoff run` at every corner, and the README's table gives their rows. The ring and pump figures
+are from `make ring` and `make pump` at each corner on the present ladder. The ripple, divider and
+detector figures are from their own runs before the ladder moved, which does not reach them.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest frequency, band 0 slow end (GHz) | 2.570 | 2.303 | 2.810 | ring bench, first full sign-off run |
-| Highest frequency, band 7 fast end (GHz) | 5.283 | 4.546 | 5.802 | ring bench, first full sign-off run |
-| Least band overlap (%) | 27.0 | 18.7 | 31.1 | ring bench, first full sign-off run |
-| Fastest band at the fast clamp (GHz) | 5.744 | 4.894 | 6.338 | ring bench, first full sign-off run |
+| Lowest frequency, band 0 slow end (GHz) | 2.441 | 2.077 | 2.926 | ring bench, make ring at each corner |
+| Highest frequency, band 7 fast end (GHz) | 5.440 | 4.405 | 6.394 | ring bench, make ring at each corner |
+| Least band overlap (%) | 38.7 | 27.5 | 40.5 | ring bench, make ring at each corner |
+| Fastest band 30 mV past the fast end (GHz) | 5.919 | 4.764 | 6.924 | ring bench, make ring at each corner |
 | Pushing under 10 mV at 20 MHz (%/%) | 0.027 | | | ripple bench, make ripple CORNER=tt |
 | Ring and replica power, band 7 mid-window (mW) | 0.60 | | | ripple bench, make ripple CORNER=tt |
 | Highest divider input counted right (GHz) | 8.5 | | | divider bench, make divider CORNER=tt (top step of the sweep) |
-| Pump down current (µA) | 31.5 | 78.5 | 27.9 | pump bench, weak-inversion reference |
-| Up/down ratio at codes 0, 64, 127 | 0.704, 1.080, 1.448 | 0.716, 1.081, 1.419 | 0.703, 1.080, 1.450 | pump bench |
-| Up/down drift over the window at code 64 (%) | 0.02 | 1.08 | 0.02 | pump bench |
-| PFD reset delay (ps) | 57.4 | 78.9 | 45.0 | pump bench |
-| Held vctrl at mid, slow end, fast end (V below vdd) | 0.400, 0.360, 0.440 | | | pump bench |
-| Clamps, fast and slow (V below vdd) | 0.468, 0.331 | 0.467, 0.305 | 0.490, 0.349 | pump bench |
+| Pump down current (µA) | 31.5 | 77.6 | 28.0 | pump bench, make pump at each corner |
+| Up/down ratio at codes 0, 64, 127 | 0.704, 1.080, 1.448 | 0.714, 1.080, 1.423 | 0.703, 1.080, 1.450 | pump bench, make pump at each corner |
+| Up/down drift over the window at code 64 (%) | 0.04 | 0.10 | 0.03 | pump bench, make pump at each corner |
+| PFD reset delay (ps) | 57.4 | 78.8 | 45.1 | pump bench, make pump at each corner |
+| Held vctrl at mid, slow end, fast end (V below vdd) | 0.400, 0.343, 0.440 | 0.380, 0.326, 0.418 | 0.420, 0.360, 0.462 | pump bench, make pump at each corner |
+| Clamps, fast and slow (V below vdd) | 0.468, 0.314 | 0.467, 0.291 | 0.490, 0.331 | pump bench, make pump at each corner |
 | Detector offset (ps) | −0.005 | −0.015 | −0.005 | detector bench |
 | Output buffer duty cycle (%) and rise time (ps), 20 fF | 50.5, 9.8 | 50.8, 14.3 | 50.5, 7.6 | detector bench |
 
@@ -144,15 +160,14 @@ so the down current is 2.5 times larger at ss (105 °C) than at tt and about a t
 Icp/C cannot do it, because the spread of Kvco,rel/C from ss to ff is 3.9 times against the 3.6
 times that the plan's bounds allow. The beta multiplier used before held the down current near
 39 µA at ss, and the loop there settled with a fitted g of 0.13 at N = 12. The table takes
-Kvco,rel from the ring bench over every band and both window ends (first full sign-off run), and
-the down current from the pump bench (`make pump` at each corner with this pump), both on the
-schematic.
+Kvco,rel from the ring bench over every band and both window ends, and the down current from the
+pump bench, both from `make ring` and `make pump` at each corner on the present ladder (schematic).
 
 | Corner | Kvco,rel (1/V) | Down current (µA) | C1 + C2 (pF) | g |
 |---|---|---|---|---|
-| tt | 2.98 to 4.90 | 31.5 | 2.6 | 0.144 to 0.237 |
-| ss | 2.53 to 3.71 | 78.5 | 3.12 | 0.255 to 0.373 |
-| ff | 3.17 to 5.41 | 27.9 | 2.08 | 0.170 to 0.290 |
+| tt | 3.00 to 5.40 | 31.5 | 2.6 | 0.145 to 0.262 |
+| ss | 2.72 to 4.27 | 77.6 | 3.12 | 0.271 to 0.425 |
+| ff | 2.83 to 5.41 | 28.0 | 2.08 | 0.152 to 0.291 |
 
 The generator follows temperature, not the capacitors themselves. It holds g at the three sign-off
 corners, where the slow process is also hot, but the crossings show it failing away from them. The

@@ -108,6 +108,15 @@ signoff/pending or below under attempts.
   divide vdd, so at ss the fast clamp's tap sits 3 mV from that window end, and the follower's
   leakage was a large share of a small down current. With 78.5 µA the drift is 1.08%. A 16-fin
   follower made it worse, so it stays at 8 fins, and the fast clamp at ss stops at vdd−0.467 V.
+- **No lock at N = 12 at ff.** The hold ladder divides vdd, and its slow tap, at vdd−0.36 V at
+  0.7 V, held vctrl at vdd−0.378 V at 0.735 V. Band 0 ran at 3.17 GHz there in the whole core, so
+  the window-end count missed 3.0 GHz and the band search stopped on error 1 in state 10. The ring
+  bench drove vctrl from a bench source at vdd−0.36 V and the model held the same level, so
+  neither saw it. Once the model took its hold levels from the pump's operating points, the logic
+  bench's lock_ff_n12 case failed and the model bench at ff found no lock at N = 12. The slow tap
+  now sits at vdd−0.36 V at 0.735 V (0.4898 vdd), the fast tap stays at vdd−0.44 V at 0.7 V, and
+  each clamp tap stays 26 mV (at 0.7 V) outside its hold tap. Every bench reads the window's ends
+  at these shares of vdd, and band 0 at ff runs at 2.926 GHz at the held slow end (ring bench).
 
 - **Pump current from 8.6 to 124.6 µA over the crossings (open).** The weak-inversion reference
   that lifted g at ss follows the threshold and the temperature exponentially, so the down current
@@ -176,6 +185,13 @@ signoff/pending or below under attempts.
 
 ## Kappa bench
 
+- **κ of 0.371 in band 0 at the slow end at tt** once that end moved to vdd−0.343 V. The probe's
+  period (416.56 ps) was 1.4% longer than the measured run's (410.92 ps), so every edge after the
+  first landed 45 to 71 ps late and the fit read the late side's bend. Edges that land more than
+  15 ps from their plan are now placed once more with the measured run's own period, which gave
+  offsets of +3.0 to −19.9 ps and κ = 0.095 (make kappa CORNER=tt).
+- **Model bench's ring run stopped before its sixth edge at ss and 0 °C** at the new slow end
+  (band 0 near 2.0 GHz). The slow end's fixed stop is 3.2 ns in place of 2.8 ns.
 - **vctrl drift on the hold biased κ by 0.1.** vctrl settles by about 1 mV on the hold over a
   run, which moves the ring period by 0.5% and the next fb edge by up to 15 ps. Each next fb
   edge is now taken against N of the ring periods measured after the injection.

@@ -46,7 +46,8 @@ of the two. pfd_rst holds both low. The PFD error is e = t_ref − t_fb.
 **Pump** (pump.sv). The down current is icp_dn_a · gain_scale. The up current is the down current
 times r = trim_ratio_base + Σ trim_ratio_bit_j over the set bits. Up draws charge from C1, which
 lowers vctrl and speeds the ring. With hold = 01, 10 or 11 the pump holds vctrl at vctrl_mid_v,
-vctrl_slow_v or vctrl_fast_v and its currents go to the dummy node.
+hold_slow_v or hold_fast_v, the levels that the pump's ladder makes at the corner, and its
+currents go to the dummy node.
 
 **Filter** (filter.sv). C1 at the pump output, then R into C2. With a constant pump current I
 drawn from C1 over a time t, and τ = R·C1·C2 / (C1 + C2):
@@ -83,8 +84,9 @@ from the block runs at each corner.
 |---|---|
 | corner | Corner name |
 | vdd_v, fref_hz | Nominal supply and reference frequency |
-| vctrl_fast_v, vctrl_slow_v | Control window ends (absolute; lower vctrl is faster) |
-| vctrl_mid_v, clamp_fast_v, clamp_slow_v | Mid-window hold level and the clamps |
+| vctrl_fast_v, vctrl_slow_v | Control window ends where the ring runs were made (absolute; lower vctrl is faster) |
+| vctrl_mid_v, hold_fast_v, hold_slow_v | Hold levels of hold = 01, 11 and 10 |
+| clamp_fast_v, clamp_slow_v | Clamps |
 | ring_b<k>_fast_hz, ring_b<k>_slow_hz | Band k = 0..7 at the window ends |
 | pushing_pct_per_pct | Ring pushing under supply ripple, replica active |
 | buffer_ps_per_mv | Output buffer delay change per mV of supply |

@@ -47,9 +47,9 @@ if the model runs failed. Run it after any change to a block that the table belo
 
 | Keys | Run | How they are measured |
 |---|---|---|
-| vctrl_fast_v, vctrl_slow_v | none | The loop bench's control window, vdd − 0.44 V and vdd − 0.36 V |
+| vctrl_fast_v, vctrl_slow_v | none | The control window's ends as the pump's ladder places them, 0.6286 and 0.4898 of vdd below vdd |
 | ring_b&lt;k&gt;_fast_hz, ring_b&lt;k&gt;_slow_hz | ring_0, ring_1 | Ring, replica, reference buffer and converters loaded as in the core, vctrl held by 2 pF to vdd through 1 MΩ. Four ring periods after the first, 2 ps maximum step with KLU. Eight points a deck, the two decks side by side. |
-| vctrl_mid_v, clamp_fast_v, clamp_slow_v | levels | Operating points of the pump and filter: hold = 01 for the mid level, then hold open with up held on at the top trim code, and with dn held on |
+| vctrl_mid_v, hold_slow_v, hold_fast_v, clamp_fast_v, clamp_slow_v | levels | Operating points of the pump and filter: hold = 01, 10 and 11 for the three hold levels, then hold open with up held on at the top trim code, and with dn held on |
 | icp_dn_a, trim_ratio_base, trim_ratio_bit&lt;j&gt; | pump | PFD, pump and filter with vctrl forced at mid-window through 1 mΩ. One lone edge latches dn, or up at code 0 and at each trim bit alone, and the current is averaged from 0.6 to 0.9 ns after it. Ratios are taken to the down current. |
 | pfd_reset_s | pump | Width of the up pulse when the reference edge follows fb by 100 ps |
 | c1_f, r_ohm, c2_f | none | Read from loop_filter in the corner's netlist, scaled by res_scale and cap_scale |
@@ -101,28 +101,29 @@ same values are in model/params/.
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | vdd (V) | 0.700 | 0.665 | 0.735 |
-| Window ends, fast and slow (V) | 0.260, 0.340 | 0.225, 0.305 | 0.295, 0.375 |
+| Window ends, fast and slow (V) | 0.260, 0.357 | 0.247, 0.339 | 0.273, 0.375 |
 | Mid-window hold level (V) | 0.3000 | 0.2850 | 0.3150 |
-| Clamps, fast and slow (V) | 0.2323, 0.3686 | 0.1983, 0.3600 | 0.2450, 0.3863 |
-| Band 0, fast and slow end (GHz) | 3.683, 2.666 | 3.089, 2.385 | 4.150, 2.926 |
-| Band 1, fast and slow end (GHz) | 3.968, 2.892 | 3.346, 2.598 | 4.448, 3.163 |
-| Band 2, fast and slow end (GHz) | 4.245, 3.113 | 3.596, 2.805 | 4.738, 3.392 |
-| Band 3, fast and slow end (GHz) | 4.503, 3.317 | 3.828, 2.998 | 5.008, 3.604 |
-| Band 4, fast and slow end (GHz) | 4.761, 3.524 | 4.061, 3.193 | 5.277, 3.817 |
-| Band 5, fast and slow end (GHz) | 4.995, 3.709 | 4.272, 3.368 | 5.522, 4.009 |
-| Band 6, fast and slow end (GHz) | 5.228, 3.892 | 4.482, 3.543 | 5.763, 4.197 |
-| Band 7, fast and slow end (GHz) | 5.442, 4.061 | 4.674, 3.704 | 5.987, 4.371 |
+| Fast and slow hold levels (V) | 0.2600, 0.3572 | 0.2470, 0.3392 | 0.2730, 0.3750 |
+| Clamps, fast and slow (V) | 0.2323, 0.3856 | 0.1983, 0.3741 | 0.2450, 0.4043 |
+| Band 0, fast and slow end (GHz) | 3.683, 2.441 | 2.896, 2.080 | 4.464, 2.926 |
+| Band 1, fast and slow end (GHz) | 3.968, 2.653 | 3.141, 2.272 | 4.777, 3.163 |
+| Band 2, fast and slow end (GHz) | 4.245, 2.861 | 3.380, 2.459 | 5.081, 3.392 |
+| Band 3, fast and slow end (GHz) | 4.503, 3.052 | 3.602, 2.634 | 5.365, 3.604 |
+| Band 4, fast and slow end (GHz) | 4.761, 3.246 | 3.825, 2.810 | 5.647, 3.817 |
+| Band 5, fast and slow end (GHz) | 4.995, 3.419 | 4.027, 2.969 | 5.906, 4.009 |
+| Band 6, fast and slow end (GHz) | 5.228, 3.592 | 4.227, 3.127 | 6.158, 4.197 |
+| Band 7, fast and slow end (GHz) | 5.442, 3.750 | 4.412, 3.272 | 6.394, 4.371 |
 | Down current (µA) | 31.51 | 78.53 | 27.89 |
 | Up/down ratio at code 0 | 0.7037 | 0.7154 | 0.7028 |
 | Ratio added by trim bits 0 to 6 | 0.0059, 0.0119, 0.0237, 0.0472, 0.0944, 0.1886, 0.3764 | 0.0060, 0.0119, 0.0236, 0.0465, 0.0928, 0.1846, 0.3648 | 0.0059, 0.0119, 0.0237, 0.0473, 0.0945, 0.1889, 0.3773 |
 | PFD reset delay (ps) | 53.8 | 73.7 | 42.5 |
 | C1, R, C2 (pF, Ω, pF) | 1.00, 500, 1.60 | 1.20, 600, 1.92 | 0.80, 400, 1.28 |
-| Pushing (%/%) | −0.0045 | 0.0111 | −0.0307 |
+| Pushing (%/%) | −0.0058 | 0.0129 | −0.0345 |
 | Output buffer (ps/mV) | −0.0357 | −0.0561 | −0.0225 |
-| κ (band of N = 16: 4, 6, 2) | −0.048 | −0.052 | −0.023 |
-| Path offset (ps) | 1.18 | 1.42 | 1.39 |
+| κ (band of N = 16: 4, 7, 1) | −0.048 | −0.069 | −0.006 |
+| Path offset (ps) | 1.18 | 1.50 | 1.49 |
 | Detector offset (ps) | 0.25 | 0.25 | 0.25 |
-| Idle dip, depth (mV) and duration (ps) | 0.006, 67 | 0.005, 82 | 0.009, 58 |
+| Idle dip, depth (mV) and duration (ps) | 0.006, 67 | 0.005, 75 | 0.013, 73 |
 
 κ is fitted to five reference edges, at +14.5, −17.7, −1.8, +21.4 and −11.6 ps from the ring's own
 edge at tt, and at much the same offsets at ss and ff. Pushing at the band of N = 16 is small and
@@ -133,8 +134,8 @@ The model's figures come from the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us | 2.216 (N = 12, closure +T/2) | 2.316 (N = 16, closure +T/2) | 2.416 (N = 12, closure 0) |
-| supply_jitter_ps | 0.654 (N = 16) | 2.494 (N = 16) | 3.015 (N = 16) |
+| lock_time_us | 2.208 (N = 12, closure −T/2) | 2.424 (N = 16, closure +T/2) | 2.416 (N = 12, closure 0) |
+| supply_jitter_ps | 0.636 (N = 16) | 2.689 (N = 16) | 3.389 (N = 16) |
 
 The supply jitter is the peak-to-peak of the output edges under the ripple, less each edge
 position's own fixed offset within the reference cycle, which the injection sets with or without

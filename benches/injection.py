@@ -53,8 +53,10 @@ FIRST_WINDOW_CYCLE = {12: 12, 16: 15}
 
 # Snapshot this long before the replaced edge of the ring source, and run this long past the window.
 # early is read from DECISION_SETTLE_NS after the window closes, because at ss it moves for 30 ps.
+# At ss, with the slow end at 0.326 V below vdd, the window closed 48 to 65 ps after the ring copy's
+# quarter period and one run ended before early settled, so the run goes 150 ps past it.
 SNAPSHOT_LEAD_NS = 0.12
-RUN_AFTER_WINDOW_NS = 0.11
+RUN_AFTER_WINDOW_NS = 0.15
 DECISION_SETTLE_NS = 0.045
 PATH_RUN_AFTER_NS = 0.13
 

@@ -67,9 +67,17 @@ signoff/pending and printed by CI.
 
 The table is written by scripts/results.py from the full sign-off run of commit eebc93d on a
 clean clone, at tt, ss and ff, which ended SIGNOFF OPEN after 56 minutes on 8 cores with every
-planted fault caught (doc/run_time.md). Every transistor figure is from the schematic. No circuit
-changed since the runs of commits 6f4e336, d2502f0 and 5d77939, and only the ring bench's shorter
-runs moved its figures, by at most 0.001 GHz and 0.00005 %/%. lock_time and
+planted fault caught (doc/run_time.md). Every transistor figure is from the schematic. The pump's
+hold ladder has changed since that run (doc/design.md, Hold levels follow vdd), and the benches'
+own runs on the present tree (`make ring`, `make loop` at tt and ff, `make kappa` at tt,
+`make injection` and `make model-params` at every corner) moved these rows: range_high 4.405 GHz
+and band_overlap 27.5 % at ss, range_low unchanged at 2.926 GHz at ff, ring_clamp 6.924 GHz at ff,
+spur −33.76 dBc at tt and −28.11 dBc at ff, model_agreement 59.9 % at tt and 53.9 % at ff,
+lock_time 2.424 µs at ss, supply_jitter 3.389 ps at ff, random_jitter 2.459 ps at ss (estimate),
+trim_unbalanced 2, 2 and 0 at tt, ss and ff, and static_error 9.01 ps at ff (untrimmed 37.09 ps),
+where it has a figure for the first time. power (1.033 mW), lock at every ratio, pushing,
+kappa_max_abs and vctrl_dip are unchanged. The full sign-off run of commit 26f6f19 stopped at the
+injection bench at ss, which commit aead24c repaired. lock_time and
 supply_jitter are from the loop model with its parameters from block runs at each corner, and
 random_jitter is an estimate from a linear noise budget of schematic runs (.noise and the ring's
 impulse sensitivity), not from a noisy transient. The loop rows come from whole transistor loops

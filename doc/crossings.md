@@ -8,79 +8,9 @@ shortest bench runs once at each crossing of the specification's ranges, outside
 |---|---|---|
 | slow_cold | ss, temp=0 | ss devices at 0 °C, 0.665 V, passives +20 % |
 | fast_hot_low | ff, temp=105, vdd=0.665 | ff devices at 105 °C and 0.665 V, passives −20 % |
+| fast_hot | ff, temp=105 | ff devices at 105 °C, 0.735 V, passives −20 % |
 | passives_low_slow | ss, res_scale=0.8, cap_scale=0.8 | ss devices at 105 °C, 0.665 V, passives −20 % |
 | passives_high_fast | ff, res_scale=1.2, cap_scale=1.2 | ff devices at 0 °C, 0.735 V, passives +20 % |
-
-## ring
-
-Blocks: delay_stage, mux_stage, replica_bias, ref_buffer, ring_to_cmos.
-
-| Figure | slow_cold | fast_hot_low | passives_low_slow | passives_high_fast |
-|---|---|---|---|---|
-| failures | 0 | 0 | 0 | 0 |
-| fclamp_b0_ghz | 3.868 | 3.972 | 3.377 | 4.556 |
-| fclamp_b1_ghz | 4.17 | 4.26 | 3.65 | 4.874 |
-| fclamp_b2_ghz | 4.465 | 4.537 | 3.915 | 5.183 |
-| fclamp_b3_ghz | 4.738 | 4.795 | 4.161 | 5.472 |
-| fclamp_b4_ghz | 5.011 | 5.051 | 4.408 | 5.759 |
-| fclamp_b5_ghz | 5.259 | 5.284 | 4.63 | 6.021 |
-| fclamp_b6_ghz | 5.501 | 5.513 | 4.849 | 6.278 |
-| fclamp_b7_ghz | 5.724 | 5.726 | 5.052 | 6.518 |
-| fclamp_max_ghz | 5.724 | 5.726 | 5.052 | 6.518 |
-| ffast_b0_ghz | 3.5 | 3.633 | 3.1 | 4.13 |
-| ffast_b1_ghz | 3.781 | 3.906 | 3.358 | 4.428 |
-| ffast_b2_ghz | 4.055 | 4.168 | 3.607 | 4.718 |
-| ffast_b3_ghz | 4.31 | 4.413 | 3.84 | 4.988 |
-| ffast_b4_ghz | 4.568 | 4.655 | 4.074 | 5.256 |
-| ffast_b5_ghz | 4.8 | 4.877 | 4.285 | 5.501 |
-| ffast_b6_ghz | 5.03 | 5.093 | 4.494 | 5.742 |
-| ffast_b7_ghz | 5.242 | 5.295 | 4.687 | 5.965 |
-| fmax_ghz | 5.242 | 5.295 | 4.687 | 5.965 |
-| fmin_ghz | 2.456 | 2.807 | 2.393 | 2.912 |
-| fslow_b0_ghz | 2.456 | 2.807 | 2.393 | 2.912 |
-| fslow_b1_ghz | 2.673 | 3.036 | 2.607 | 3.147 |
-| fslow_b2_ghz | 2.886 | 3.257 | 2.814 | 3.376 |
-| fslow_b3_ghz | 3.082 | 3.464 | 3.008 | 3.588 |
-| fslow_b4_ghz | 3.283 | 3.668 | 3.203 | 3.8 |
-| fslow_b5_ghz | 3.461 | 3.855 | 3.379 | 3.991 |
-| fslow_b6_ghz | 3.64 | 4.039 | 3.554 | 4.179 |
-| fslow_b7_ghz | 3.803 | 4.209 | 3.715 | 4.353 |
-| kvco_fast_b0 | 3.547 | 2.96 | 2.877 | 3.51 |
-| kvco_fast_b1 | 3.468 | 2.889 | 2.815 | 3.431 |
-| kvco_fast_b2 | 3.398 | 2.827 | 2.759 | 3.363 |
-| kvco_fast_b3 | 3.344 | 2.772 | 2.714 | 3.312 |
-| kvco_fast_b4 | 3.286 | 2.724 | 2.665 | 3.262 |
-| kvco_fast_b5 | 3.247 | 2.678 | 2.628 | 3.227 |
-| kvco_fast_b6 | 3.205 | 2.637 | 2.586 | 3.195 |
-| kvco_fast_b7 | 3.171 | 2.6 | 2.551 | 3.17 |
-| kvco_slow_b0 | 5.51 | 3.643 | 3.717 | 5.416 |
-| kvco_slow_b1 | 5.4 | 3.556 | 3.637 | 5.29 |
-| kvco_slow_b2 | 5.305 | 3.483 | 3.569 | 5.183 |
-| kvco_slow_b3 | 5.233 | 3.425 | 3.514 | 5.101 |
-| kvco_slow_b4 | 5.159 | 3.372 | 3.465 | 5.021 |
-| kvco_slow_b5 | 5.108 | 3.331 | 3.425 | 4.964 |
-| kvco_slow_b6 | 5.056 | 3.293 | 3.389 | 4.909 |
-| kvco_slow_b7 | 5.016 | 3.264 | 3.36 | 4.868 |
-| overlap_pct | 30.94 | 19.66 | 18.93 | 31.17 |
-| pushing_b0_fast_pct | 0.05245 | -0.1064 | -0.05448 | 0.007296 |
-| pushing_b0_slow_pct | 0.0202 | -0.003182 | 0.002434 | 0.003227 |
-| pushing_b3_fast_pct | 0.08173 | -0.06415 | -0.01545 | 0.02232 |
-| pushing_b3_slow_pct | 0.03267 | 0.01166 | 0.02023 | 0.01055 |
-| pushing_b7_fast_pct | 0.1043 | -0.02011 | 0.02671 | 0.02928 |
-| pushing_b7_slow_pct | 0.03658 | 0.01848 | 0.02888 | 0.01103 |
-| pushing_pct | 0.1043 | 0.1064 | 0.05448 | 0.02928 |
-| t_a | 2.486e-09 | 2.464e-09 | 2.781e-09 | 2.187e-09 |
-| t_b | 3.63e-09 | 3.598e-09 | 4.061e-09 | 3.192e-09 |
-| t_c | 5.919e-09 | 5.866e-09 | 6.623e-09 | 5.204e-09 |
-| t_d | 7.065e-09 | 7e-09 | 7.904e-09 | 6.21e-09 |
-
-| Row | Limit | slow_cold | fast_hot_low | passives_low_slow | passives_high_fast |
-|---|---|---|---|---|---|
-| band_overlap | min 5 | 30.94 (met) | 19.66 (met) | 18.93 (met) | 31.17 (met) |
-| pushing | max 0.15 | 0.1043 (met) | 0.1064 (met) | 0.05448 (met) | 0.02928 (met) |
-| range_high | min 4 | 5.242 (met) | 5.295 (met) | 4.687 (met) | 5.965 (met) |
-| range_low | max 3 | 2.456 (met) | 2.807 (met) | 2.393 (met) | 2.912 (met) |
-| ring_clamp | max 100 | 5.724 (met) | 5.726 (met) | 5.052 (met) | 6.518 (met) |
 
 ## pump
 
@@ -88,33 +18,33 @@ Blocks: pfd, charge_pump, loop_filter.
 
 Not run at passives_low_slow, passives_high_fast, because the deck's own text sets no resistor or capacitor that res_scale or cap_scale would scale, and signoff refuses such a setting for it.
 
-| Figure | slow_cold | fast_hot_low |
-|---|---|---|
-| clamp_fast_v | -0.4433 | -0.4647 |
-| clamp_slow_v | -0.3155 | -0.3067 |
-| deadzone_gain_ua | 9.926 | 142.3 |
-| deadzone_monotonic | 1 | 1 |
-| dn_width_ps | 70.09 | 56.16 |
-| drift | 0.285 | 0.2847 |
-| hold_disturb_mv | 0.01 | -0.2228 |
-| hold_fast_v | -0.418 | -0.418 |
-| hold_mid_v | -0.38 | -0.3801 |
-| hold_settle_ns | 108.6 | 45.44 |
-| hold_slow_v | -0.342 | -0.3422 |
-| idn_ua | 8.643 | 124.6 |
-| iup_ua_code0 | 6.068 | 89.35 |
-| iup_ua_code127 | 12.57 | 175.9 |
-| iup_ua_code64 | 9.344 | 134.5 |
-| measure_failures | 0 | 0 |
-| mismatch_pct | 0.1638 | 1.842 |
-| power_mw | 0.05155 | 0.284 |
-| settle | 1.096e-07 | 4.644e-08 |
-| skew_ps | 1.156 | 1.457 |
-| t_rst_ps | 70.09 | 56.16 |
-| trim_max_ratio | 1.454 | 1.412 |
-| trim_mid_ratio | 1.081 | 1.079 |
-| trim_min_ratio | 0.7021 | 0.7171 |
-| up_width_ps | 70.7 | 57.5 |
+| Figure | slow_cold | fast_hot_low | fast_hot |
+|---|---|---|---|
+| clamp_fast_v | -0.4433 | -0.4647 | -0.5226 |
+| clamp_slow_v | -0.2993 | -0.292 | -0.3227 |
+| deadzone_gain_ua | 9.995 | 141.6 | 202.1 |
+| deadzone_monotonic | 1 | 1 | 1 |
+| dn_width_ps | 69.99 | 56.07 | 50.43 |
+| drift | 0.285 | 0.2847 | 0.3147 |
+| hold_disturb_mv | 0.01 | -0.2227 | -0.2168 |
+| hold_fast_v | -0.418 | -0.418 | -0.4621 |
+| hold_mid_v | -0.38 | -0.38 | -0.42 |
+| hold_settle_ns | 115.9 | 48 | 44.71 |
+| hold_slow_v | -0.3257 | -0.3259 | -0.3602 |
+| idn_ua | 8.618 | 123.2 | 177.4 |
+| iup_ua_code0 | 6.052 | 88.16 | 127.7 |
+| iup_ua_code127 | 12.53 | 174.7 | 248.6 |
+| iup_ua_code64 | 9.317 | 133 | 191.3 |
+| measure_failures | 0 | 0 | 0 |
+| mismatch_pct | 0.01571 | 0.05485 | 0.09514 |
+| power_mw | 0.05144 | 0.2786 | 0.4244 |
+| settle | 1.169e-07 | 4.9e-08 | 4.571e-08 |
+| skew_ps | 1.06 | 1.392 | 1.458 |
+| t_rst_ps | 69.99 | 56.07 | 50.43 |
+| trim_max_ratio | 1.454 | 1.417 | 1.402 |
+| trim_mid_ratio | 1.081 | 1.079 | 1.079 |
+| trim_min_ratio | 0.7022 | 0.7153 | 0.7199 |
+| up_width_ps | 70.56 | 57.37 | 51.96 |
 
 ## detector
 
@@ -122,24 +52,29 @@ Blocks: sampling_detector, output_buffer.
 
 Not run at passives_low_slow, passives_high_fast, because the deck's own text sets no resistor or capacitor that res_scale or cap_scale would scale, and signoff refuses such a setting for it.
 
-| Figure | slow_cold | fast_hot_low |
-|---|---|---|
-| down1 | 1.28e-09 | 1.274e-09 |
-| duty_pct | 50.5 | 50.67 |
-| fall_end | 1.286e-09 | 1.278e-09 |
-| fall_ps | 11.1 | 8.862 |
-| fall_start | 1.275e-09 | 1.27e-09 |
-| first | 0.665 | 0.665 |
-| offset_ps | -0.004883 | -0.004883 |
-| power_buffer_mw | 0.08071 | 0.1024 |
-| power_detector_mw | 0.05535 | 0.08565 |
-| resolution_ps | 0.009766 | 0.009766 |
-| rise_end | 1.16e-09 | 1.152e-09 |
-| rise_ps | 12.06 | 9.557 |
-| rise_start | 1.148e-09 | 1.143e-09 |
-| second | 0.665 | 0.665 |
-| up1 | 1.153e-09 | 1.147e-09 |
-| up2 | 1.403e-09 | 1.397e-09 |
+| Figure | slow_cold | fast_hot_low | fast_hot |
+|---|---|---|---|
+| decision_flips | 1 | 1 | 1 |
+| down1 | 1.28e-09 | 1.274e-09 | 1.272e-09 |
+| duty_pct | 50.5 | 50.67 | 50.76 |
+| fall_end | 1.286e-09 | 1.278e-09 | 1.276e-09 |
+| fall_ps | 11.1 | 8.862 | 8.357 |
+| fall_start | 1.275e-09 | 1.27e-09 | 1.268e-09 |
+| first | 0.665 | 0.665 | 0.735 |
+| offset_ps | -0.004883 | -0.004883 | -0.004883 |
+| power_buffer_mw | 0.08071 | 0.1024 | 0.1365 |
+| power_detector_mw | 0.05535 | 0.08565 | 0.1238 |
+| resolution_ps | 0.009766 | 0.009766 | 0.009766 |
+| rise_end | 1.16e-09 | 1.152e-09 | 1.15e-09 |
+| rise_ps | 12.06 | 9.557 | 8.86 |
+| rise_start | 1.148e-09 | 1.143e-09 | 1.141e-09 |
+| second | 0.665 | 0.665 | 0.735 |
+| up1 | 1.153e-09 | 1.147e-09 | 1.145e-09 |
+| up2 | 1.403e-09 | 1.397e-09 | 1.395e-09 |
+
+| Row | Limit | slow_cold | fast_hot_low | fast_hot |
+|---|---|---|---|---|
+| detector_resolves | min 1 | 1 (met) | 1 (met) | 1 (met) |
 
 ## divider
 
@@ -147,60 +82,131 @@ Blocks: divider, select_logic (pfd as load).
 
 Not run at passives_low_slow, passives_high_fast, because the deck's own text sets no resistor or capacitor that res_scale or cap_scale would scale, and signoff refuses such a setting for it.
 
-| Figure | slow_cold | fast_hot_low |
-|---|---|---|
-| divider_fmax_ghz | 8.5 | 8.5 |
-| en_first_fb_n12_cycles | 12 | 12 |
-| en_first_fb_n16_cycles | 16 | 16 |
-| fb_delay_n12_ps | 27.7 | 22.61 |
-| fb_delay_n16_ps | 27.7 | 22.61 |
-| fmax_n12_ghz | 8.5 | 8.5 |
-| fmax_n16_ghz | 8.5 | 8.5 |
-| tc_fall_n12_ps | 41.22 | 33.3 |
-| tc_fall_n16_ps | 41.22 | 33.3 |
-| tc_rise_n12_ps | 35.01 | 28.01 |
-| tc_rise_n16_ps | 35.01 | 28.01 |
-| tcf | 6.816e-09 | 6.806e-09 |
-| tck | 6.025e-09 | 6.022e-09 |
-| tck1 | 4.957e-10 | 4.929e-10 |
-| tckf | 6.775e-09 | 6.772e-09 |
-| tckr | 6.525e-09 | 6.522e-09 |
-| tcr | 6.56e-09 | 6.55e-09 |
-| tfb | 6.053e-09 | 6.045e-09 |
-
-| Row | Limit | slow_cold | fast_hot_low |
+| Figure | slow_cold | fast_hot_low | fast_hot |
 |---|---|---|---|
-| divider_fmax | min 4 | 8.5 (met) | 8.5 (met) |
+| divider_fmax_ghz | 8.5 | 8.5 | 8.5 |
+| en_first_fb_n12_cycles | 12 | 12 | 12 |
+| en_first_fb_n16_cycles | 16 | 16 | 16 |
+| fb_delay_n12_ps | 27.7 | 22.6 | 20.59 |
+| fb_delay_n16_ps | 27.7 | 22.6 | 20.59 |
+| fmax_n12_ghz | 8.5 | 8.5 | 8.5 |
+| fmax_n16_ghz | 8.5 | 8.5 | 8.5 |
+| tc_fall_n12_ps | 41.22 | 33.3 | 30.56 |
+| tc_fall_n16_ps | 41.22 | 33.3 | 30.56 |
+| tc_rise_n12_ps | 35.01 | 28.01 | 25.69 |
+| tc_rise_n16_ps | 35.01 | 28.01 | 25.68 |
+| tcf | 6.816e-09 | 6.806e-09 | 6.802e-09 |
+| tck | 3.202e-09 | 3.199e-09 | 3.198e-09 |
+| tck1 | 4.957e-10 | 4.929e-10 | 4.919e-10 |
+| tckf | 6.775e-09 | 6.772e-09 | 6.771e-09 |
+| tckr | 6.525e-09 | 6.522e-09 | 6.521e-09 |
+| tcr | 6.56e-09 | 6.55e-09 | 6.547e-09 |
+| tfb | 3.229e-09 | 3.221e-09 | 3.218e-09 |
+
+| Row | Limit | slow_cold | fast_hot_low | fast_hot |
+|---|---|---|---|---|
+| divider_fmax | min 4 | 8.5 (met) | 8.5 (met) | 8.5 (met) |
+
+## ring
+
+Blocks: delay_stage, mux_stage, replica_bias, ref_buffer, ring_to_cmos.
+
+| Figure | slow_cold | fast_hot_low | fast_hot | passives_low_slow | passives_high_fast |
+|---|---|---|---|---|---|
+| failures | 0 | 0 | 0 | 0 | 0 |
+| fclamp_b0_ghz | 3.599 | 3.719 | 4.116 | 3.171 | 4.856 |
+| fclamp_b1_ghz | 3.886 | 3.995 | 4.419 | 3.433 | 5.188 |
+| fclamp_b2_ghz | 4.166 | 4.261 | 4.709 | 3.687 | 5.511 |
+| fclamp_b3_ghz | 4.426 | 4.51 | 4.981 | 3.923 | 5.813 |
+| fclamp_b4_ghz | 4.688 | 4.756 | 5.25 | 4.16 | 6.112 |
+| fclamp_b5_ghz | 4.925 | 4.98 | 5.496 | 4.375 | 6.386 |
+| fclamp_b6_ghz | 5.159 | 5.2 | 5.736 | 4.587 | 6.653 |
+| fclamp_b7_ghz | 5.375 | 5.404 | 5.96 | 4.783 | 6.902 |
+| fclamp_max_ghz | 5.375 | 5.404 | 5.96 | 4.783 | 6.902 |
+| ffast_b0_ghz | 3.222 | 3.401 | 3.815 | 2.905 | 4.443 |
+| ffast_b1_ghz | 3.487 | 3.662 | 4.101 | 3.151 | 4.757 |
+| ffast_b2_ghz | 3.747 | 3.913 | 4.377 | 3.39 | 5.06 |
+| ffast_b3_ghz | 3.987 | 4.148 | 4.634 | 3.612 | 5.344 |
+| ffast_b4_ghz | 4.231 | 4.381 | 4.889 | 3.836 | 5.626 |
+| ffast_b5_ghz | 4.449 | 4.593 | 5.123 | 4.038 | 5.884 |
+| ffast_b6_ghz | 4.667 | 4.802 | 5.351 | 4.239 | 6.137 |
+| ffast_b7_ghz | 4.867 | 4.995 | 5.564 | 4.424 | 6.373 |
+| fmax_ghz | 4.867 | 4.995 | 5.564 | 4.424 | 6.373 |
+| fmin_ghz | 1.99 | 2.457 | 2.803 | 2.088 | 2.912 |
+| fslow_b0_ghz | 1.99 | 2.457 | 2.803 | 2.088 | 2.912 |
+| fslow_b1_ghz | 2.174 | 2.666 | 3.033 | 2.28 | 3.147 |
+| fslow_b2_ghz | 2.356 | 2.868 | 3.255 | 2.468 | 3.376 |
+| fslow_b3_ghz | 2.523 | 3.056 | 3.462 | 2.643 | 3.588 |
+| fslow_b4_ghz | 2.695 | 3.242 | 3.668 | 2.819 | 3.8 |
+| fslow_b5_ghz | 2.847 | 3.413 | 3.855 | 2.978 | 3.991 |
+| fslow_b6_ghz | 3 | 3.58 | 4.039 | 3.137 | 4.18 |
+| fslow_b7_ghz | 3.139 | 3.734 | 4.21 | 3.282 | 4.353 |
+| kvco_fast_b0 | 3.974 | 3.041 | 2.585 | 3.024 | 3.152 |
+| kvco_fast_b1 | 3.887 | 2.967 | 2.531 | 2.957 | 3.081 |
+| kvco_fast_b2 | 3.811 | 2.904 | 2.485 | 2.899 | 3.02 |
+| kvco_fast_b3 | 3.755 | 2.852 | 2.447 | 2.852 | 2.973 |
+| kvco_fast_b4 | 3.696 | 2.803 | 2.412 | 2.806 | 2.929 |
+| kvco_fast_b5 | 3.657 | 2.765 | 2.384 | 2.772 | 2.897 |
+| kvco_fast_b6 | 3.617 | 2.727 | 2.356 | 2.737 | 2.865 |
+| kvco_fast_b7 | 3.588 | 2.696 | 2.333 | 2.711 | 2.841 |
+| kvco_slow_b0 | 6.852 | 4.129 | 3.565 | 4.267 | 5.417 |
+| kvco_slow_b1 | 6.722 | 4.038 | 3.491 | 4.179 | 5.29 |
+| kvco_slow_b2 | 6.61 | 3.962 | 3.43 | 4.108 | 5.183 |
+| kvco_slow_b3 | 6.52 | 3.9 | 3.381 | 4.047 | 5.101 |
+| kvco_slow_b4 | 6.432 | 3.845 | 3.337 | 3.995 | 5.021 |
+| kvco_slow_b5 | 6.365 | 3.801 | 3.304 | 3.95 | 4.964 |
+| kvco_slow_b6 | 6.299 | 3.761 | 3.272 | 3.909 | 4.909 |
+| kvco_slow_b7 | 6.246 | 3.729 | 3.249 | 3.877 | 4.867 |
+| overlap_pct | 47.95 | 27.57 | 25.79 | 27.4 | 40.63 |
+| pushing_b0_fast_pct | 0.04381 | -0.04813 | -0.05745 | -0.02056 | 0.002962 |
+| pushing_b0_slow_pct | 0.01338 | 0.01425 | 0.02384 | 0.01013 | 0.003227 |
+| pushing_b3_fast_pct | 0.0656 | -0.01849 | -0.03189 | 0.01081 | 0.02218 |
+| pushing_b3_slow_pct | 0.02275 | 0.01968 | 0.02467 | 0.02176 | 0.01058 |
+| pushing_b7_fast_pct | 0.07768 | 0.006617 | -0.01154 | 0.03336 | 0.03495 |
+| pushing_b7_slow_pct | 0.02404 | 0.01848 | 0.02052 | 0.0247 | 0.01096 |
+| pushing_pct | 0.07768 | 0.04813 | 0.05745 | 0.03336 | 0.03495 |
+| t_a | 2.68e-09 | 2.612e-09 | 2.343e-09 | 2.948e-09 | 2.046e-09 |
+| t_b | 3.912e-09 | 3.813e-09 | 3.422e-09 | 4.304e-09 | 2.987e-09 |
+| t_c | 6.378e-09 | 6.217e-09 | 5.58e-09 | 7.018e-09 | 4.87e-09 |
+| t_d | 7.611e-09 | 7.419e-09 | 6.658e-09 | 8.375e-09 | 5.812e-09 |
+
+| Row | Limit | slow_cold | fast_hot_low | fast_hot | passives_low_slow | passives_high_fast |
+|---|---|---|---|---|---|---|
+| band_overlap | min 5 | 47.95 (met) | 27.57 (met) | 25.79 (met) | 27.4 (met) | 40.63 (met) |
+| pushing | max 0.15 | 0.07768 (met) | 0.04813 (met) | 0.05745 (met) | 0.03336 (met) | 0.03495 (met) |
+| range_high | min 4 | 4.867 (met) | 4.995 (met) | 5.564 (met) | 4.424 (met) | 6.373 (met) |
+| range_low | max 3 | 1.99 (met) | 2.457 (met) | 2.803 (met) | 2.088 (met) | 2.912 (met) |
+| ring_clamp | max 100 | 5.375 (met) | 5.404 (met) | 5.96 (met) | 4.783 (met) | 6.902 (met) |
 
 ## model
 
 Blocks: every block's short runs at the crossing, then the loop model.
 
-| Figure | slow_cold | fast_hot_low | passives_low_slow | passives_high_fast |
-|---|---|---|---|---|
-| lock_time_us | 3.668 |  | 2.224 | 2.416 |
-| supply_jitter_ps | 4.726 |  | 2.365 | 2.738 |
-| rj_ps | 2.506 |  | 2.46 | 2.323 |
-| rj_ring_ps | 2.478 |  | 2.413 | 2.3 |
-| rj_pump_filter_ps | 0.3171 |  | 0.3807 | 0.2828 |
-| rj_reference_ps | 0.1857 |  | 0.2783 | 0.1468 |
-| rj_output_buffer_ps | 0.07049 |  | 0.0897 | 0.05152 |
-| noise_g | 0.04523 |  | 0.4436 | 0.1494 |
-| noise_kappa | -0.05897 |  | -0.05481 | -0.01627 |
-| icp_dn_a | 8.643e-06 |  | 7.853e-05 | 2.788e-05 |
-| kappa | -0.05897 |  | -0.05481 | -0.01627 |
-| pfd_reset_s | 6.556e-11 |  | 7.374e-11 | 4.255e-11 |
-| path_offset_s | 6.159e-13 |  | 1.637e-12 | 1.419e-12 |
-| detector_offset_s | 2.5e-13 |  | 2.5e-13 | 2.5e-13 |
-| pushing_pct_per_pct | 0.02782 |  | 0.01222 | -0.02779 |
-| model_bench_cpu_s | 1162 |  | 1054 | 1120 |
-
-| Row | Limit | slow_cold | fast_hot_low | passives_low_slow | passives_high_fast |
+| Figure | slow_cold | fast_hot_low | fast_hot | passives_low_slow | passives_high_fast |
 |---|---|---|---|---|---|
-| lock_time | max 3 | 3.668 (missed) | not measured | 2.224 (met) | 2.416 (met) |
-| random_jitter | max 3 | 2.506 (met) | not measured | 2.46 (met) | 2.323 (met) |
-| random_jitter_stretch | max 2.5 | 2.506 (missed) | not measured | 2.46 (met) | 2.323 (met) |
-| supply_jitter | max 20 | 4.726 (met) | not measured | 2.365 (met) | 2.738 (met) |
-| supply_jitter_stretch | max 12 | 4.726 (met) | not measured | 2.365 (met) | 2.738 (met) |
+| lock_time_us | 3.548 | 2.16 | 2.144 | 2.28 | 2.456 |
+| supply_jitter_ps | 3.62 | 0.8452 | 1.349 | 2.465 | 3.21 |
+| rj_ps | 2.634 | 2.461 | 2.333 | 2.51 | 2.164 |
+| rj_ring_ps | 2.601 | 2.418 | 2.296 | 2.458 | 2.141 |
+| rj_pump_filter_ps | 0.3666 | 0.3764 | 0.3252 | 0.4124 | 0.2692 |
+| rj_reference_ps | 0.1788 | 0.2493 | 0.2444 | 0.2784 | 0.1478 |
+| rj_output_buffer_ps | 0.07012 | 0.07181 | 0.06907 | 0.08955 | 0.0513 |
+| noise_g | 0.05261 | 0.7726 | 0.9619 | 0.4891 | 0.1445 |
+| noise_kappa | -0.1031 | -0.0522 | -0.043 | -0.07476 | 0.007214 |
+| icp_dn_a | 8.643e-06 | 0.0001246 | 0.0001749 | 7.853e-05 | 2.788e-05 |
+| kappa | -0.1031 | -0.0522 | -0.043 | -0.07476 | 0.007214 |
+| pfd_reset_s | 6.556e-11 | 5.312e-11 | 4.795e-11 | 7.374e-11 | 4.255e-11 |
+| path_offset_s | 4.028e-13 | 1.921e-12 | 1.793e-12 | 1.697e-12 | 1.473e-12 |
+| detector_offset_s | 2.5e-13 | 2.5e-13 | 2.5e-13 | 2.5e-13 | 2.5e-13 |
+| pushing_pct_per_pct | 0.01842 | -0.01313 | -0.02565 | 0.0139 | -0.0327 |
+| model_bench_cpu_s | 862.8 | 901.8 | 952.5 | 952.4 | 745.3 |
 
-signoff sim ended nonzero, with a row missed or a run failed, at slow_cold, fast_hot_low. The logs are under build/crossings.
+| Row | Limit | slow_cold | fast_hot_low | fast_hot | passives_low_slow | passives_high_fast |
+|---|---|---|---|---|---|---|
+| lock_time | max 3 | 3.548 (missed) | 2.16 (met) | 2.144 (met) | 2.28 (met) | 2.456 (met) |
+| random_jitter | max 3 | 2.634 (met) | 2.461 (met) | 2.333 (met) | 2.51 (met) | 2.164 (met) |
+| random_jitter_stretch | max 2.5 | 2.634 (missed) | 2.461 (met) | 2.333 (met) | 2.51 (missed) | 2.164 (met) |
+| supply_jitter | max 20 | 3.62 (met) | 0.8452 (met) | 1.349 (met) | 2.465 (met) | 3.21 (met) |
+| supply_jitter_stretch | max 12 | 3.62 (met) | 0.8452 (met) | 1.349 (met) | 2.465 (met) | 3.21 (met) |
+
+signoff sim ended nonzero, with a row missed or a run failed, at slow_cold. The logs are under build/crossings.

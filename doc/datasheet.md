@@ -26,9 +26,13 @@ Every net carries a wire load of 0.15 fF to vss. Threshold mismatch is 15 mV sig
 scaled by the inverse square root of the fin count. The reference is a 250 MHz CMOS clock on
 ref_in, and clk_out drives 20 fF, the input of the clock tree's root driver with its wire.
 
-The crossings of these ranges (slow and cold, fast and hot at low supply, passives against
+The pump holds vctrl at 0.4898 vdd below vdd at the slow end of the control window, 0.5714 vdd at
+mid-window and 0.6286 vdd at the fast end, because its ladder divides vdd. At 0.735 V the slow end
+is vdd − 0.36 V, where band 0 reaches 3.0 GHz at ff, and at 0.7 V the fast end is vdd − 0.44 V.
+
+The crossings of these ranges (slow and cold, fast and hot at either supply, passives against
 transistors) are run once outside sign-off. The loop gain leaves its design range there, as
-Design limits below shows.
+Design limits below shows, and at ss and 0 °C the lock time misses 3 µs (3.55 µs, Misses below).
 
 ## Block diagram
 
@@ -250,14 +254,18 @@ and ff in 495 to 599 reference cycles (1.980 to 2.396 µs), and all 18 cases pas
 | trim_unbalanced | injection | ≤ 0  | 2  | tt | schematic | missed, listed in signoff/pending |
 <!-- end of results -->
 
-The table is written by scripts/results.py from the sign-off run named in Run below. Each row gives
+lock_time is met at tt, ss and ff and missed at ss and 0 °C, a crossing that the sign-off corners
+do not include (Misses below). The table is written by scripts/results.py from the sign-off run
+named in Run below. Each row gives
 its source: the schematic, the model with parameters from the schematic, an estimate from the
 noise budget, the RTL on the model, the C driver and RTL on the model, or the logic's routed
 layout. Rows that are not met are listed with their best figures in signoff/pending.
 
 ## Run
 
-The figures above are from the full sign-off run named in doc/run_time.md.
+The figures above are from the full sign-off run named in doc/run_time.md, of commit eebc93d. The
+pump's hold ladder has changed since, and the rows that moved are given in the README under
+Results, from the benches' own runs on the present tree.
 
 ## Misses
 
@@ -268,24 +276,26 @@ missed limits.
 |---|---|---|---|---|---|
 | spur | −27.9 dBc against −35 (−33.7 at tt, −34.5 at ss) | ff | Schematic, whole transistor loop at N = 16, settled cycles, full sign-off runs of commits 6f4e336 and d2502f0 | Reading from settled cycles, with a trim code preset from a one-edge path measurement rather than from the detector's search | spur, attempts 1 and 2 |
 | model_agreement | 62.4 % against 20 (37.8 at ss, 52.9 at ff) | tt | Model with parameters from the schematic's block runs against the whole transistor loop after a 20 ps step, full sign-off runs of commits 6f4e336 and d2502f0 | The model carrying g and κ from block runs at the corner, with κ at zero offset and no bend | model_agreement, attempt 1 |
-| static_error | Not given. 10.70 ps against 2 over the balanced seeds (8.31 at tt, 6.78 at ff) | ss | Schematic, injection bench over three seeds, full sign-off run of commit cb0e26e | The detector-driven trim at the pump's balance, and converters scaled 12 times on a copy (9.75 ps at tt, not taken) | static_error, attempt 1 |
+| static_error | Not given. 10.70 ps against 2 over the balanced seeds (8.31 at tt, 6.78 at ff); on the present hold ladder 9.01 ps at ff, where every pair balances (`make injection CORNER=ff`) | ss | Schematic, injection bench over three seeds, full sign-off run of commit cb0e26e | The detector-driven trim at the pump's balance, and converters scaled 12 times on a copy (9.75 ps at tt, not taken) | static_error, attempt 1 |
 | trim_unbalanced | 2 of 12 seed and case pairs | tt, ss and ff | Schematic, injection bench over three seeds, full sign-off runs of commits cb0e26e, 6f4e336 and d2502f0 | The pump as it stands, with no repair run yet | trim_unbalanced, attempt 1 |
+| lock_time | 3.55 µs against 3 (N = 14) | ss, 0 °C, 0.665 V | Model with parameters from the schematic's block runs at that crossing, `make crossings` | The weak-inversion down current (8.6 µA there) leaves g at 0.040 to 0.076 | none |
 
 static_error is not given because one seed in three has no pump balance at a window end, and the
 stretch row static_error_untrimmed is withheld for the same reason (17.9, 34.4 and 21.9 ps over the
 balanced seeds at tt, ss and ff, same run). After trim the injected edge lands 5 to 8 ps early at
 the mux output, because the mux's reference pair carries its edge to the output sooner than its
-ring pair and the detector sits ahead of the mux. The pump's clamp taps divide vdd and sit 2.7 to
-26 mV outside the window's ends, so a clamp with its amplifier's mismatch conducts at a window end.
+ring pair and the detector sits ahead of the mux. Each of the pump's clamp taps sits 25 to 27 mV
+outside its hold level, and a clamp with its amplifier's mismatch still conducts at a window end
+(2 pairs at tt in `make injection CORNER=tt` on the present ladder).
 Parts not yet built and plan budgets not met are listed in signoff/pending as well.
 
 ## Plots
 
 ![Tuning curves at tt](tuning_tt.png)
 
-The tuning curves of every band at tt, with the control window dashed, come from the ring runs that
-`make plots` made itself on the circuits of commit a43afb8, whose ring is unchanged since
-(schematic).
+The tuning curves of every band at tt, with the control window that the pump's ladder holds at
+0.7 V dashed, come from the ring runs that `make plots` made itself on the circuits of commit
+26f6f19 (schematic).
 
 ![Lock at N = 16, tt](lock_n16.png)
 
@@ -311,10 +321,10 @@ unless its run says otherwise.
 
 | Limit | Bound | Figure | Run |
 |---|---|---|---|
-| Loop gain g per reference cycle | 0.14 to 0.5 | 0.144 to 0.237 at tt, 0.255 to 0.373 at ss, 0.170 to 0.290 at ff, and about 0.10 at tt near trim code 0 (below the bound) | Kvco,rel from the ring bench of the first full sign-off run, down current from `make pump` at each corner |
-| g at the crossings | 0.14 to 0.5 | 0.035 to 0.061 at ss and 0 °C, 0.62 to 0.87 at ff, 105 °C and 0.665 V (missed) | `make crossings` |
+| Loop gain g per reference cycle | 0.14 to 0.5 | 0.145 to 0.262 at tt, 0.271 to 0.425 at ss, 0.152 to 0.291 at ff, and about 0.10 at tt near trim code 0 (below the bound) | Kvco,rel and down current from `make ring` and `make pump` at each corner on the present hold ladder |
+| g at the crossings | 0.14 to 0.5 | 0.040 to 0.076 at ss and 0 °C, 0.64 to 0.98 at ff, 105 °C and 0.665 V, 0.80 to 1.22 at ff, 105 °C and 0.735 V (missed) | `make crossings` on the present hold ladder |
 | g fitted to the 20 ps step at N = 16 | 0.14 to 0.5 | 0.27 at tt, 0.37 at ss, 0.41 at ff | Loop bench, full sign-off run of commit 8d749b7 |
-| Injection realignment \|κ\| | at most 0.15 | 0.102 at tt (band 7, fast end), 0.108 at ff, and at ss −0.039 to +0.087 over the 9 of 16 cases that ran | `make kappa` at each corner, outside CI |
+| Injection realignment \|κ\| | at most 0.15 | 0.102 at tt (band 7, fast end; band 0 at the slow end 0.095), and before the hold ladder's taps moved 0.108 at ff and −0.039 to +0.087 at ss over the 9 of 16 cases that ran | `make kappa` at tt on the present window ends, and at ss and ff before the ladder moved, outside CI |
 | vctrl dip at a reference edge | at most 0.5 mV | 0.257 mV at tt, 0.477 mV at ff | Kappa bench, `make kappa` (0.257 mV at tt in the full sign-off run of commit cb0e26e) |
 | Ripple pole | 150 to 250 MHz | 199 MHz at tt, 138 MHz at ss, 311 MHz at ff (missed at ss and ff) | Worked from loop_filter's R and C2 at each corner's scale, no simulation |
 | Divider against the ring at the fast clamp | at least 1.1 times | divider counts right to 8.5 GHz, fastest band at the clamp 6.539 GHz at ff | Divider and ring benches, full sign-off run of commit cb0e26e |

@@ -176,12 +176,13 @@ the servo holds it.
 
 | Crossing | Kvco,rel (1/V) | Down current (µA) | C1 + C2 (pF) | g |
 |---|---|---|---|---|
-| ss, 0 °C | 3.17 to 5.51 | 8.64 | 3.12 | 0.035 to 0.061 |
-| ff, 105 °C, 0.665 V | 2.60 to 3.64 | 124.6 | 2.08 | 0.62 to 0.87 |
+| ss, 0 °C | 3.59 to 6.85 | 8.6 | 3.12 | 0.040 to 0.076 |
+| ff, 105 °C, 0.665 V | 2.70 to 4.13 | 123.2 | 2.08 | 0.64 to 0.98 |
+| ff, 105 °C, 0.735 V | 2.33 to 3.56 | 177.4 | 2.08 | 0.80 to 1.22 |
 
 The table takes Kvco,rel from the ring bench and the down current from the pump bench at each
-crossing (`make crossings`, schematic). At slow and cold the model, given the block runs at that
-crossing, locks in 3.67 µs against the specification's 3 µs. The pump's reference must be redrawn
+crossing (`make crossings` on the present hold ladder, schematic). At slow and cold the model,
+given the block runs at that crossing, locks in 3.55 µs against the specification's 3 µs. The pump's reference must be redrawn
 so that g stays within the plan's 0.14 to 0.5 over the crossings too, which signoff/pending lists.
 
 The loop bench fits g and κ to the response to a 20 ps reference step with the recurrence of the

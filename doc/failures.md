@@ -244,6 +244,11 @@ signoff/pending or below under attempts.
 
 ## Injection bench
 
+- **Injection bench stopped at ss** in the full run of commit 26f6f19, "the run ends before the
+  decision settles", once the slow end at ss moved to 0.326 V below vdd. The select window closed
+  48 to 65 ps after the ring copy's quarter period in the runs that finished, against a run that
+  ended 110 ps after it. Injected runs now go 150 ps past it, and every case finishes at tt, ss and
+  ff (make injection at each corner).
 - **Warm run stopped at a 4 ps step** ("timestep too small" at the reference driver's input) with
   trap or gear. The driver's 200 Ω into the wire load is a stiff pole, so warm runs stay at 2 ps.
 - **No fb edge at N = 16.** The first window follows source cycle 15, not 16, as a long run from

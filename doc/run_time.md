@@ -57,6 +57,19 @@ Attempt 3's loop chains took 20 to 23 % less CPU than the same chains in the run
 6f4e336, with no change to the loop, most likely because fewer processes shared the machine
 (no kappa runs at ss and ff, and the shorter flow).
 
+## The hold ladder's window
+
+Moving the hold ladder's taps to shares of vdd lengthens some runs without adding a check. The
+window's slow end lies 17 mV further out at tt and 16 mV at ss, and the fast end 22 mV further in
+at ss and 22 mV further out at ff, so the ring bench's, the model's and the loop's ring runs at
+those ends run slower or faster rings for the same number of cycles. The model bench's slow-end
+ring runs stop at 3.2 ns in place of 2.8 ns on their first point, the kappa bench places band 0's
+slow-end edges a second time at tt, and the injection bench runs 40 ps further past each select
+window. None of these was measured by time points against the run before it. The full run of
+commit 26f6f19 on a clean clone took 4385 s for its spec check while the crossing runs and the
+tuning plot's runs shared the machine, so its length is not compared with the run of commit
+eebc93d below, whose tables stay as they were.
+
 ## What sets the length
 
 The whole transistor loop sets the run's length. Each ratio that runs whole is one chain of
